@@ -1,0 +1,43 @@
+# Laoring build
+
+RTL := rtl/laoring_testmode.sv
+COSIM := build/cosim/laoring_testmode_cosim.so
+VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
+
+.PHONY: all cosim lint logic-bench test signoff clean
+
+all: lint cosim
+
+# Build the logic for d_cosim
+# vlnggen names its library after a .v source, and the sources here are .sv, so it is renamed.
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) rtl/laoring_testmode_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b $(VLNGGEN) -- ../../rtl/laoring_testmode_cosim.sv ../../$(RTL) --top-module laoring_testmode_cosim > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1)
+	mv build/cosim/.so $@
+
+# Check the logic's source
+lint:
+	verilator --lint-only -Wall $(RTL) rtl/laoring_testmode_cosim.sv --top-module laoring_testmode_cosim
+
+# Run the logic's testbench
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/testbench.vvp $(RTL) tests/laoring_testmode_tb.sv
+	vvp -n build/logic/testbench.vvp
+
+# Run the project's tests
+test:
+	tclsh tests/test_measure.tcl
+
+# Run the sign-off on every configuration
+signoff: all
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

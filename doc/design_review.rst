@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work by reviewers who had only the
+specification and the plan. The first review found R1 to R9 and the second S1
+to S3. Every case below was worked by hand or with small ideal-loop models, and
+each names the test or run that now covers it. Figures come from the runs named
+in the last column, listed with their results in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss_cold (1.71 V, -40 C) a regular-threshold switch passing 0.9 V is
+       nearly off, so C1, Ca and the DAC units do not settle in a 36 ns phase.
+     - high
+     - Every switch that passes a mid-rail voltage is a transmission gate of
+       LVT devices, sized for 8 time constants at ss_cold over 0.5 to 1.3 V.
+       The OTA input pair is LVT.
+     - ``switches`` bench (worst on-resistance over 0.5 to 1.3 V at each
+       corner, row switch_settling); ``ring`` and ``modulator`` at ss_cold.
+   * - R2
+     - With Cf2 = 2 U each femtofarad from vg2 to o2 moves the ring by -0.42 %,
+       so 1.2 fF of switch overlap uses the whole f_ring window.
+     - high
+     - Cf2 = 8 U and C2 = 16 U (-0.1 % per fF). Strays on vg1, vg2 and M are
+       estimated in the schematics. Cb is centred on the extracted ring once
+       the core is drawn.
+     - ``ring`` bench with estimated wire loads (f_ring, 20 samples a corner).
+   * - R3
+     - The CI budget left out the planted faults and the analog configuration,
+       and a modulator clock can cost far more CPU than planned.
+     - high
+     - Three corners, every long bench with its ``minutes``, the model fault
+       aimed at a short row, and the modulator's CPU time per clock measured.
+     - ``modulator`` prints cpu_s_per_clock; the README lists each bench's
+       minutes and CI prints each configuration's time.
+   * - R4
+     - One 512-clock record leaves 8 to 10 noise bins, so two equal loops can
+       differ by more than 3 dB in in-band noise.
+     - high
+     - The agreement bench averages four transistor records against 64 model
+       records, and the model takes the measured thresholds.
+     - Not built yet: the model and the agreement bench stand in
+       signoff/pending.
+   * - R5
+     - Sized from INT1's feedback factor, INT2 settles in 6 time constants,
+       which shifts the ring by -0.21 % and lets the test-mode ring grow.
+     - medium
+     - Each integrator is held to a closed-loop tau of at most 4.5 ns with its
+       own beta and load; the ota is sized for INT2.
+     - ``stability`` prints tau_int1_ns and tau_int2_ns; ``ring`` prints
+       decay_per_clock.
+   * - R6
+     - In its hold phase each OTA sees beta near 0.9 and a light load, so the
+       crossover rises and the phase margin falls to 38 to 49 degrees.
+     - medium
+     - The stability bench breaks each loop in both phase setups and reports
+       the lower margin; the ota is designed for it.
+     - ``stability`` rows pm_int1_dm, pm_int1_cm, pm_int2_dm, pm_int2_cm at
+       every corner at -40 C and 125 C.
+   * - R7
+     - Demodulating with I + jQ from (1, 0, -1, 0) and (0, 1, 0, -1) mirrors the
+       estimate, and the symmetric test_code window does not see it.
+     - medium
+     - The logic demodulates by 1, -j, -1, j.
+     - ``logic`` bench: rings at +2 % and -3 % must read +16 and -24.
+   * - R8
+     - With 320 threshold draws a corner, the worst draw is 3.8 sigma, not 3
+       sigma, so a 10 mV offset breaks the 0.25 LSB row.
+     - medium
+     - The comparator offset is held to sigma of at most 9 mV.
+     - ``quantizer`` prints offset_sigma_mv; row threshold_error with 40
+       samples a corner.
+   * - R9
+     - Noise sampled on C2 reaches the output with a power gain of 8, which
+       the noise budget left out.
+     - low
+     - C2 = 16 U; the model injects kT/C at C1, Cd, C2 and the T-structure.
+     - Not built yet: the model's noise terms stand in signoff/pending.
+   * - S1
+     - C1 tracks a moving input, so a switch resistance that changes with the
+       signal gives third-order distortion. At ss_cold a 1 ns change of tau
+       over the swing gives -46 dBc, which folds into the 25 kHz band for a
+       tone near 3.005 MHz and is not shaped by the loop. No locked row sees
+       it.
+     - high
+     - The sampler's input switch is sized so that its time constant changes
+       by at most 0.05 ns over a -3 dBFS swing at every corner. The model is
+       to take the sampler's third-order error from a block run.
+     - ``switches`` bench, project row sampler_tau_spread. The model term is
+       not built yet.
+   * - S2
+     - A conversion that has not finished, or a ring that never started,
+       leaves the code at 0, which reads as exactly 3.000 MHz.
+     - high
+     - The logic has a valid output, set only when the conversion is done
+       and the ring is larger than about 0.8 LSB. The testmode bench reads no
+       frequency without it.
+     - ``logic`` bench (no ring and a small ring leave valid low, and no code
+       is valid before 273 clocks); ``testmode`` bench.
+   * - S3
+     - The loop is odd-symmetric, so agreement records at 0 and 180 degrees,
+       and at 90 and 270 degrees, carry the same noise, and four records hold
+       only two results.
+     - medium
+     - The agreement bench takes its four records at tone phases of 0, 22.5,
+       45 and 67.5 degrees and spreads the model records over the same
+       quadrant.
+     - Not built yet: the agreement bench stands in signoff/pending with this
+       rule in its entry.

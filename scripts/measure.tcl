@@ -1,0 +1,337 @@
+# Laoring measurements
+
+package provide laoring_measure 1.0
+
+namespace eval ::measure {
+    namespace export *
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Read a whitespace table with a header of names
+proc ::measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [llength $names]
+    set rows {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $columns} {
+            error "measure: $path has a row of [llength $words] fields, not $columns: '$line'"
+        }
+        foreach word $words {
+            if {![regexp $number $word]} {
+                error "measure: $path has a field that is no number: '$word'"
+            }
+        }
+        lappend rows $words
+    }
+    return [dict create names $names rows $rows]
+}
+
+# Pick one column of a table by name
+proc ::measure::column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        error "measure: no column $name among [dict get $table names]"
+    }
+    set values {}
+    foreach row [dict get $table rows] {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# Turn thermometer levels into signed codes
+# Each element of levels is a list of the eight comparator voltages at one strobe.
+proc ::measure::codes_from_levels {levels threshold} {
+    set codes {}
+    foreach strobe $levels {
+        if {[llength $strobe] != 8} {
+            error "measure: a strobe holds [llength $strobe] bits, not 8"
+        }
+        set ones 0
+        foreach volts $strobe {
+            set bit [expr {$volts > $threshold}]
+            incr ones $bit
+        }
+        lappend codes [expr {$ones - 4}]
+    }
+    return $codes
+}
+
+# Read a file of signed codes, one a line
+proc ::measure::read_codes {path count} {
+    if {![file readable $path]} {
+        error "measure: no file $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set codes {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {![regexp {^[-+]?[0-9]+$} $line] || $line < -4 || $line > 4} {
+            error "measure: $path holds '$line', which is no code from -4 to 4"
+        }
+        lappend codes [expr {int($line)}]
+    }
+    if {[llength $codes] != $count} {
+        error "measure: $path holds [llength $codes] codes, not $count"
+    }
+    return $codes
+}
+
+# Apply a Hann window
+proc ::measure::hann {values} {
+    variable pi
+    set count [llength $values]
+    set windowed {}
+    set index 0
+    foreach value $values {
+        lappend windowed [expr {$value * 0.5 * (1.0 - cos(2.0 * $pi * $index / $count))}]
+        incr index
+    }
+    return $windowed
+}
+
+# Transform a real record of 2^k points
+# Returns the interleaved real and imaginary parts of every bin.
+proc ::measure::fft {values} {
+    variable pi
+    set count [llength $values]
+    set bits 0
+    while {(1 << $bits) < $count} {
+        incr bits
+    }
+    if {$count < 2 || (1 << $bits) != $count} {
+        error "measure: the record holds $count points, not a power of two"
+    }
+
+    # Reorder by reversed index
+    set re [lrepeat $count 0.0]
+    set im [lrepeat $count 0.0]
+    for {set index 0} {$index < $count} {incr index} {
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set reversed [expr {($reversed << 1) | (($index >> $bit) & 1)}]
+        }
+        lset re $reversed [expr {double([lindex $values $index])}]
+    }
+
+    # Combine butterflies
+    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        set step [expr {-2.0 * $pi / $size}]
+        for {set start 0} {$start < $count} {incr start $size} {
+            for {set offset 0} {$offset < $half} {incr offset} {
+                set wr [expr {cos($step * $offset)}]
+                set wi [expr {sin($step * $offset)}]
+                set top [expr {$start + $offset}]
+                set bottom [expr {$top + $half}]
+                set br [lindex $re $bottom]
+                set bi [lindex $im $bottom]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                set ar [lindex $re $top]
+                set ai [lindex $im $top]
+                lset re $top [expr {$ar + $tr}]
+                lset im $top [expr {$ai + $ti}]
+                lset re $bottom [expr {$ar - $tr}]
+                lset im $bottom [expr {$ai - $ti}]
+            }
+        }
+    }
+    return [list $re $im]
+}
+
+# Power in each bin of a windowed record
+proc ::measure::bin_powers {values} {
+    lassign [fft [hann $values]] re im
+    set powers {}
+    foreach r $re i $im {
+        lappend powers [expr {$r * $r + $i * $i}]
+    }
+    return $powers
+}
+
+# SNDR and in-band noise of a record
+# The band is centre +- half_band. The tone is the strongest in-band bin with its
+# two neighbours, which hold a Hann window's main lobe. Full scale is a sine of
+# amplitude full_scale.
+proc ::measure::sndr {values fs centre half_band {full_scale 4.0}} {
+    set count [llength $values]
+    set powers [bin_powers $values]
+    set resolution [expr {double($fs) / $count}]
+    set low [expr {int(ceil(($centre - $half_band) / $resolution - 1e-9))}]
+    set high [expr {int(floor(($centre + $half_band) / $resolution + 1e-9))}]
+    if {$low < 1 || $high >= $count / 2} {
+        error "measure: the band from bin $low to $high is not inside the first Nyquist zone"
+    }
+
+    # Find the tone
+    set peak $low
+    for {set bin $low} {$bin <= $high} {incr bin} {
+        if {[lindex $powers $bin] > [lindex $powers $peak]} {
+            set peak $bin
+        }
+    }
+    if {$peak <= $low || $peak >= $high} {
+        error "measure: the strongest in-band bin $peak lies at the band's edge, so its main lobe is cut"
+    }
+
+    # Sum signal and noise bins
+    set signal 0.0
+    set noise 0.0
+    for {set bin $low} {$bin <= $high} {incr bin} {
+        if {abs($bin - $peak) <= 1} {
+            set signal [expr {$signal + [lindex $powers $bin]}]
+        } else {
+            set noise [expr {$noise + [lindex $powers $bin]}]
+        }
+    }
+    if {$noise <= 0.0} {
+        error "measure: no noise in the band, so SNDR is unbounded"
+    }
+
+    # Scale to full scale
+    # A Hann window's power gain is 3/8 of the record, and a sine of amplitude A
+    # puts A^2 N^2 / 16 * 3/2 in its three bins.
+    set full [expr {$full_scale * $full_scale * $count * $count * 3.0 / 32.0}]
+    return [dict create \
+        sndr_db [expr {10.0 * log10($signal / $noise)}] \
+        signal_dbfs [expr {10.0 * log10($signal / $full)}] \
+        noise_dbfs [expr {10.0 * log10($noise / $full)}] \
+        tone_hz [expr {$peak * $resolution}] \
+        noise_bins [expr {$high - $low + 1 - 3}]]
+}
+
+# Ring frequency and decay from strobed samples
+# Fits x[n] = a1 x[n-1] + a2 x[n-2] + c by least squares, so a damped sine
+# with an offset gives r^2 = -a2 and cos(theta) = a1 / (2 r).
+proc ::measure::ring {samples fs {least 40}} {
+    variable pi
+    set count [llength $samples]
+    if {$count < $least} {
+        error "measure: $count samples, fewer than $least"
+    }
+    foreach value $samples {
+        if {![string is double -strict $value]} {
+            error "measure: the sample '$value' is no number"
+        }
+    }
+
+    # Accumulate normal equations
+    set matrix [lrepeat 3 [lrepeat 3 0.0]]
+    set vector [lrepeat 3 0.0]
+    for {set n 2} {$n < $count} {incr n} {
+        set row [list [lindex $samples [expr {$n - 1}]] [lindex $samples [expr {$n - 2}]] 1.0]
+        set target [lindex $samples $n]
+        for {set i 0} {$i < 3} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $target}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [solve3 $matrix $vector] a1 a2 offset
+    if {$a2 >= 0.0} {
+        error "measure: the fit gives a2 = $a2, so the samples hold no ring"
+    }
+    set radius [expr {sqrt(-$a2)}]
+    set cosine [expr {$a1 / (2.0 * $radius)}]
+    if {abs($cosine) >= 1.0} {
+        error "measure: the fit gives cos(theta) = $cosine, so the samples hold no ring"
+    }
+    set theta [expr {acos($cosine)}]
+    return [dict create \
+        f_hz [expr {$theta * $fs / (2.0 * $pi)}] \
+        decay $radius \
+        offset [expr {$offset / (1.0 - $a1 - $a2)}]]
+}
+
+# Solve three linear equations by elimination
+proc ::measure::solve3 {matrix vector} {
+    for {set i 0} {$i < 3} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < 3} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "measure: the fit is singular"
+        }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < 4} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < 3} {incr i} {
+        lappend result [expr {[lindex $matrix $i 3] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# Worst absolute error of measured against ideal values
+proc ::measure::worst_error {measured ideal} {
+    if {[llength $measured] != [llength $ideal] || [llength $measured] == 0} {
+        error "measure: [llength $measured] measured values against [llength $ideal] ideal ones"
+    }
+    set worst -1.0
+    foreach value $measured target $ideal {
+        if {![string is double -strict $value]} {
+            error "measure: the value '$value' is no number"
+        }
+        set worst [expr {max($worst, abs($value - $target))}]
+    }
+    return $worst
+}
+
+# Sample a table's columns at strobe times
+# Takes the row nearest each time; the table's time step must divide the period.
+proc ::measure::strobe {table names first period count} {
+    set times [column $table time]
+    if {[llength $times] < 2} {
+        error "measure: the table holds fewer than two times"
+    }
+    set step [expr {[lindex $times 1] - [lindex $times 0]}]
+    set columns {}
+    foreach name $names {
+        lappend columns [column $table $name]
+    }
+    set strobes {}
+    for {set n 0} {$n < $count} {incr n} {
+        set time [expr {$first + $n * $period}]
+        set index [expr {int(round(($time - [lindex $times 0]) / $step))}]
+        if {$index < 0 || $index >= [llength $times] || abs([lindex $times $index] - $time) > 0.01 * $step} {
+            error "measure: no row at strobe $n ($time s)"
+        }
+        set strobe {}
+        foreach values $columns {
+            lappend strobe [lindex $values $index]
+        }
+        lappend strobes $strobe
+    }
+    return $strobes
+}

@@ -1,0 +1,300 @@
+# Measurement package tests
+
+lappend auto_path [file join [file dirname [info script]] .. scripts]
+package require laoring_measure
+
+set here [file dirname [info script]]
+set cases [file join $here cases]
+set pi [expr {acos(-1.0)}]
+set fs 12e6
+set passed 0
+set failed 0
+set missed {}
+
+# Load the list of known misses
+set known {}
+if {[file readable [file join $here known_misses]]} {
+    set channel [open [file join $here known_misses]]
+    foreach line [split [read $channel] "\n"] {
+        if {[string trim $line] ne "" && [string index [string trim $line] 0] ne "#"} {
+            lappend known [lindex [string trim $line] 0]
+        }
+    }
+    close $channel
+}
+
+# Run one case and report it
+proc check {name script} {
+    global passed failed missed known
+    set code [catch {uplevel 1 $script} message]
+    if {($code == 0 || $code == 2) && $message eq ""} {
+        incr passed
+        puts "ok      $name"
+    } elseif {[lsearch -exact $known $name] >= 0} {
+        lappend missed $name
+        puts "miss    $name (listed): $message"
+    } else {
+        incr failed
+        puts "FAILED  $name: $message"
+    }
+}
+
+# Expect an error whose text matches a pattern
+proc must_fail {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![regexp -- $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return ""
+}
+
+proc near {value target tolerance what} {
+    if {abs($value - $target) > $tolerance} {
+        return "$what = $value, expected $target +- $tolerance"
+    }
+    return ""
+}
+
+# Make a record of tones
+# Each tone is {amplitude bin phase}.
+proc tones {count tone_list} {
+    global pi
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set sum 0.0
+        foreach tone $tone_list {
+            lassign $tone amplitude bin phase
+            set sum [expr {$sum + $amplitude * cos(2.0 * $pi * $bin * $n / $count + $phase)}]
+        }
+        lappend values $sum
+    }
+    return $values
+}
+
+# Write a list of lines to a scratch file
+proc scratch {name lines} {
+    set path [file join [pwd] build tests $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+puts "Measurement package: [llength [info procs ::measure::*]] procedures"
+
+# FFT of a cosine
+check fft_cosine {
+    lassign [measure::fft [tones 64 {{1.0 5 0.0}}]] re im
+    set fault [near [lindex $re 5] 32.0 1e-9 "bin 5"]
+    if {$fault eq ""} {
+        set fault [near [lindex $re 6] 0.0 1e-9 "bin 6"]
+    }
+    set fault
+}
+
+# A power of two is required
+check fft_length {
+    must_fail {measure::fft [lrepeat 500 0.0]} {not a power of two}
+}
+
+# Known SNDR from two in-band noise tones
+# A -3 dBFS tone 3 bins above fs/4, and two tones of amplitude b at bins 123 and 127,
+# give SNDR = 10 log10(a^2 / (2 b^2)) = 50 dB exactly.
+set amplitude [expr {4.0 / sqrt(2.0)}]
+set noise_tone [expr {$amplitude / sqrt(2.0) * pow(10.0, -50.0 / 20.0)}]
+set record [tones 512 [list [list $amplitude 131 0.3] [list $noise_tone 123 1.1] [list $noise_tone 127 2.0]]]
+check sndr_known {
+    set result [measure::sndr $record $fs 3e6 150e3]
+    near [dict get $result sndr_db] 50.0 0.01 sndr_db
+}
+
+# Signal level of a -3 dBFS tone
+check sndr_signal_level {
+    set result [measure::sndr $record $fs 3e6 150e3]
+    near [dict get $result signal_dbfs] [expr {20.0 * log10(1.0 / sqrt(2.0))}] 0.01 signal_dbfs
+}
+
+# Twice the noise power reads 3 dB less
+check sndr_double_noise {
+    set louder [expr {$noise_tone * sqrt(2.0)}]
+    set doubled [tones 512 [list [list $amplitude 131 0.3] [list $louder 123 1.1] [list $louder 127 2.0]]]
+    set result [measure::sndr $doubled $fs 3e6 150e3]
+    near [dict get $result sndr_db] [expr {50.0 - 10.0 * log10(2.0)}] 0.01 sndr_db
+}
+
+# Noise outside the band is left out
+check sndr_out_of_band {
+    set wide [tones 512 [list [list $amplitude 131 0.3] [list $noise_tone 123 1.1] [list $noise_tone 127 2.0] [list 1.0 100 0.0]]]
+    set result [measure::sndr $wide $fs 3e6 150e3]
+    near [dict get $result sndr_db] 50.0 0.01 sndr_db
+}
+
+# A tone above fs/4 is found above it
+check sndr_tone_sign {
+    set above [measure::sndr $record $fs 3e6 150e3]
+    set mirrored [tones 512 [list [list $amplitude 125 0.3] [list $noise_tone 130 1.1] [list $noise_tone 132 2.0]]]
+    set below [measure::sndr $mirrored $fs 3e6 150e3]
+    set fault [near [dict get $above tone_hz] 3.0703125e6 1.0 "tone above"]
+    if {$fault eq ""} {
+        set fault [near [dict get $below tone_hz] 2.9296875e6 1.0 "tone below"]
+    }
+    set fault
+}
+
+# A tone at the band's edge is refused
+check sndr_edge_tone {
+    must_fail {measure::sndr [tones 512 {{2.0 122 0.0}}] $fs 3e6 150e3} {band's edge}
+}
+
+# Codes from a file
+check codes_read {
+    set path [scratch codes_good.txt {0 1 -1 4 -4 2}]
+    set codes [measure::read_codes $path 6]
+    if {$codes ne {0 1 -1 4 -4 2}} {
+        return "read $codes"
+    }
+    return ""
+}
+
+# A truncated code file fails
+check codes_truncated {
+    must_fail {measure::read_codes [file join $cases codes_truncated.txt] 512} {not 512}
+}
+
+# A garbled code file fails
+check codes_garbled {
+    must_fail {measure::read_codes [file join $cases codes_garbled.txt] 8} {no code}
+}
+
+# A code out of range fails
+check codes_range {
+    set path [scratch codes_range.txt {0 1 5 -1}]
+    must_fail {measure::read_codes $path 4} {no code}
+}
+
+# Thermometer levels to codes
+check codes_levels {
+    set levels [list [lrepeat 8 1.8] [lrepeat 8 0.0] {1.8 1.8 1.8 1.8 0 0 0 0} {1.8 1.8 1.8 1.8 1.8 1.8 0 0}]
+    set codes [measure::codes_from_levels $levels 0.9]
+    if {$codes ne {4 -4 0 2}} {
+        return "codes $codes"
+    }
+    return ""
+}
+
+# A strobe with seven bits fails
+check codes_levels_short {
+    must_fail {measure::codes_from_levels [list [lrepeat 7 1.8]] 0.9} {not 8}
+}
+
+# Ring frequency of a damped sine
+proc damped {frequency radius count {offset 0.0} {phase 0.4}} {
+    global pi fs
+    set samples {}
+    set theta [expr {2.0 * $pi * $frequency / $fs}]
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [expr {0.6 * pow($radius, $n) * cos($theta * $n + $phase) + $offset}]
+    }
+    return $samples
+}
+
+check ring_above {
+    set result [measure::ring [damped 3.015e6 0.998 40] $fs]
+    set fault [near [dict get $result f_hz] 3.015e6 1.0 f_hz]
+    if {$fault eq ""} {
+        set fault [near [dict get $result decay] 0.998 1e-6 decay]
+    }
+    set fault
+}
+
+check ring_below {
+    set result [measure::ring [damped 2.985e6 1.001 40] $fs]
+    near [dict get $result f_hz] 2.985e6 1.0 f_hz
+}
+
+# An offset does not move the frequency
+check ring_offset {
+    set result [measure::ring [damped 3.0e6 0.999 40 0.05] $fs]
+    near [dict get $result f_hz] 3.0e6 1.0 f_hz
+}
+
+# Ring samples from a file
+check ring_file {
+    set lines {"time j"}
+    set index 0
+    foreach value [damped 3.006e6 0.999 40] {
+        lappend lines [format "%.9e %.9e" [expr {$index / $fs}] $value]
+        incr index
+    }
+    set table [measure::read_table [scratch ring_3p006.txt $lines]]
+    set result [measure::ring [measure::column $table j] $fs]
+    near [dict get $result f_hz] 3.006e6 1.0 f_hz
+}
+
+# Too few samples fail
+check ring_truncated {
+    must_fail {measure::ring [damped 3.0e6 0.999 39] $fs} {fewer than 40}
+}
+
+# A garbled sample fails
+check ring_garbled {
+    set samples [damped 3.0e6 0.999 40]
+    lset samples 7 0.1x
+    must_fail {measure::ring $samples $fs} {no number}
+}
+
+# A flat record holds no ring
+check ring_flat {
+    must_fail {measure::ring [lrepeat 40 0.3] $fs} {singular|no ring}
+}
+
+# A garbled table fails
+check table_garbled {
+    must_fail {measure::read_table [file join $cases table_garbled.txt]} {no number|fields}
+}
+
+# A missing file fails
+check table_missing {
+    must_fail {measure::read_table [file join $cases no_such_file.txt]} {no file}
+}
+
+# Worst error in both orders
+check worst_both_orders {
+    set first [measure::worst_error {0.10 -0.30 0.05} {0 0 0}]
+    set second [measure::worst_error {-0.30 0.10 0.05} {0 0 0}]
+    set fault [near $first 0.30 1e-12 "worst, large second"]
+    if {$fault eq ""} {
+        set fault [near $second 0.30 1e-12 "worst, large first"]
+    }
+    set fault
+}
+
+# Worst error of unequal lists fails
+check worst_lengths {
+    must_fail {measure::worst_error {0.1 0.2} {0}} {against}
+}
+
+# Strobe a table
+check strobe_rows {
+    set table [dict create names {time a} rows {{0 0} {1e-9 1} {2e-9 2} {3e-9 3} {4e-9 4}}]
+    set rows [measure::strobe $table {a} 1e-9 2e-9 2]
+    if {$rows ne {1 3}} {
+        return "strobed $rows"
+    }
+    return ""
+}
+
+# A strobe beyond the table fails
+check strobe_beyond {
+    set table [dict create names {time a} rows {{0 0} {1e-9 1} {2e-9 2}}]
+    must_fail {measure::strobe $table {a} 1e-9 2e-9 2} {no row}
+}
+
+if {[llength $missed] > 0} {
+    puts "listed misses: [join $missed {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
