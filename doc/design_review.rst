@@ -23,8 +23,12 @@ in the last column, listed with their results in the README's table of results.
      - Every switch that passes a mid-rail voltage is a transmission gate of
        LVT devices, sized for 8 time constants at ss_cold over 0.5 to 1.3 V.
        The OTA input pair is LVT.
-     - ``switches`` bench (worst on-resistance over 0.5 to 1.3 V at each
-       corner, row switch_settling); ``ring`` and ``modulator`` at ss_cold.
+     - ``switches`` bench: the sampler's input path reads 60, 118 and 53 Ohm
+       at tt, ss_cold and ff_hot, the DAC's reference switches at most
+       2.4 kOhm, and the slowest path settles in 28 time constants at
+       ss_cold (row switch_settling). The resonator's own switches are not in
+       that bench yet; they are sized by hand for 8 time constants at ss_cold.
+       ``ring`` and ``modulator`` at ss_cold.
    * - R2
      - With Cf2 = 2 U each femtofarad from vg2 to o2 moves the ring by -0.42 %,
        so 1.2 fF of switch overlap uses the whole f_ring window.
@@ -33,14 +37,17 @@ in the last column, listed with their results in the README's table of results.
        estimated in the schematics. Cb is centred on the extracted ring once
        the core is drawn.
      - ``ring`` bench with estimated wire loads (f_ring, 20 samples a corner).
+       With Ca, Cb, Cc = 37, 11, 37 U the samples lie in 2.995 to 3.002 MHz
+       at tt and ff_hot, but two ss_cold samples miss (open).
    * - R3
      - The CI budget left out the planted faults and the analog configuration,
        and a modulator clock can cost far more CPU than planned.
      - high
      - Three corners, every long bench with its ``minutes``, the model fault
        aimed at a short row, and the modulator's CPU time per clock measured.
-     - ``modulator`` prints cpu_s_per_clock; the README lists each bench's
-       minutes and CI prints each configuration's time.
+     - ``modulator`` prints cpu_s_per_clock (4.3 to 4.7 s, so a 545-clock
+       run takes about 40 minutes); the README lists each bench's time and
+       CI prints each configuration's time.
    * - R4
      - One 512-clock record leaves 8 to 10 noise bins, so two equal loops can
        differ by more than 3 dB in in-band noise.
@@ -55,8 +62,9 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - Each integrator is held to a closed-loop tau of at most 4.5 ns with its
        own beta and load; the ota is sized for INT2.
-     - ``stability`` prints tau_int1_ns and tau_int2_ns; ``ring`` prints
-       decay_per_clock.
+     - ``stability`` prints tau_int1_ns (2.4 to 3.7 ns) and tau_int2_ns
+       (3.4 to 4.4 ns, but 4.65 to 5.1 ns at ss_cold, still open); ``ring``
+       prints decay_per_clock (about 0.9994).
    * - R6
      - In its hold phase each OTA sees beta near 0.9 and a light load, so the
        crossover rises and the phase margin falls to 38 to 49 degrees.
@@ -64,7 +72,9 @@ in the last column, listed with their results in the README's table of results.
      - The stability bench breaks each loop in both phase setups and reports
        the lower margin; the ota is designed for it.
      - ``stability`` rows pm_int1_dm, pm_int1_cm, pm_int2_dm, pm_int2_cm at
-       every corner at -40 C and 125 C.
+       every corner at -40 C and 125 C. The hold setup is the lower one in
+       every case; INT1 gets a 1 pF load switched on while it holds, INT2 a
+       fixed 0.55 pF behind 500 Ohm. The lowest margin is 66.0 degrees.
    * - R7
      - Demodulating with I + jQ from (1, 0, -1, 0) and (0, 1, 0, -1) mirrors the
        estimate, and the symmetric test_code window does not see it.
@@ -76,8 +86,9 @@ in the last column, listed with their results in the README's table of results.
        sigma, so a 10 mV offset breaks the 0.25 LSB row.
      - medium
      - The comparator offset is held to sigma of at most 9 mV.
-     - ``quantizer`` prints offset_sigma_mv; row threshold_error with 40
-       samples a corner.
+     - ``quantizer`` prints offset_sigma_mv, an estimate from the eight
+       comparators of one sample (at most 7.5 mV in 120 samples); row
+       threshold_error with 40 samples a corner (0.07 LSB worst).
    * - R9
      - Noise sampled on C2 reaches the output with a power gain of 8, which
        the noise budget left out.

@@ -21,7 +21,29 @@ block a file in `cells/`, with the reason for each size beside the device. The
 test-mode logic is SystemVerilog in `rtl/`, run inside ngspice through d_cosim
 and Verilator.
 
-RESULTS
+## Results
+
+Every figure below is schematic (no layout is drawn yet) and comes from the
+`signoff run signoff/laoring.toml` of commit ef4bb43 (the CI run of that
+commit on 8 cores), except where a row names another run. No figure is from a
+model or an extracted layout yet. Rows marked open are in `signoff/pending`.
+
+| Row | Limit | Measured | Kind | Status |
+|---|---|---|---|---|
+| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 15.1 dB | schematic | open |
+| SNDR, every corner (sndr_tran) | >= 44 dB | 15.1 (tt), 27.5 (ss_cold), 12.3 (ff_hot) dB | schematic | open |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 2.9951 to 3.0024 (tt), 2.9178 to 3.0007 (ss_cold), 2.9955 to 2.9990 (ff_hot) MHz | schematic | open |
+| Quantizer thresholds, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.07 LSB worst at each corner; offset sigma estimate at most 7.5 mV | schematic | met |
+| Phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int1_cm, pm_int2_dm, pm_int2_cm) | >= 60 deg | INT1 68.0 to 78.8 (dm), 94.3 to 100.6 (cm); INT2 66.0 to 73.0 (dm), 97.9 to 103.7 (cm) deg | schematic | met |
+| Start-up, -40 C and 125 C (startup) | <= 20 us | 0.90 to 1.99 us | schematic | met |
+| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.000 (tt, code 0), 2.99625 (ss_cold and ff_hot, code -1) MHz, valid at every corner | schematic | met |
+| Power, tt (power) | <= 7 mW | 3.92 mW (and 0.10 mW from the references) | schematic | met |
+| Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
+| Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
+| Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
+| SNDR and SFDR of the model, model agreement | see the specification | not built | model | open |
+| Logic reset test, logic flow | see the specification | not built | logic | open |
+
 
 ## Running it
 
@@ -46,7 +68,27 @@ make test
 `bash .ci/run` builds everything, runs `signoff run` on each configuration in
 `signoff/`, prints `signoff/pending` and runs the tests.
 
-BENCHES
+## Benches
+
+Each bench is a plain ngspice deck in `benches/`, run by signoff at every
+corner and sample that its rows ask for. The times are wall-clock seconds of
+one run in the CI run of commit ef4bb43, with eight runs sharing the 8 cores;
+the modulator's CPU time per clock is its own figure, cpu_s_per_clock.
+
+| Bench | Figures | Runs | Seconds a run | Minutes allowed |
+|---|---|---|---|---|
+| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, cpu_s_per_clock (4.27 to 4.71) | 3 | 2,437 (2,577 at most) | 90 |
+| testmode | f_code_mhz, code, valid | 3 | 1,023 (1,069 at most) | 60 |
+| ring | f_ring_mhz, decay_per_clock, ring_peak_v | 60 | 202 (239 at most) | 15 |
+| quantizer | threshold_error_lsb, thr_k_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 62 (76 at most) | 10 |
+| stability | pm_int{1,2}_{dm,cm}_deg, each phase setup, tau_int1_ns, tau_int2_ns, a0_db | 6 | 44 (62 at most) | 5 |
+| startup | settle_us, idd_ma | 6 | 310 (376 at most) | 10 |
+| power | power_mw, reference_power_mw | 1 | 315 | 20 |
+| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 23 (27 at most) | 5 |
+| logic | mismatches | 1 | under 1 | 5 |
+
+The sign-off took 4,622 s (77 minutes) on 8 cores, and the whole CI run about 80 minutes.
+
 
 ## Blocks
 
@@ -58,7 +100,7 @@ BENCHES
 | resonator | vdd vss vg1p vg1n o1p o1n o2p o2n vcm, phases, int_rst, biases | INT1, INT2, the C2 branch, the T-structure and the reset switches |
 | sampler | vdd vss inp inn vg1p vg1n vcm, phases, test_en | C1 with bottom-plate LVT transmission gates |
 | dac | vdd vss q8..q1 test_en kick refp refn vcm vg1p vg1n, phases | 8 Cd units a side, drivers and the test mux |
-| comparator | see the cell | preamplifier, StrongARM latch and SR latch |
+| comparator | vdd vss inp inn refp refn clk q | resistor-loaded preamplifier, StrongARM latch and SR hold latch |
 | quantizer | vdd vss o2p o2n refp refn clk q8..q1 | 16-segment res_high_po ladder and 8 comparators |
 | phases | vdd vss clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb | non-overlapping phase generator with early phases |
 | refs | vdd vss refp refn vcm | reference decoupling and the vcm divider |
