@@ -38,7 +38,7 @@ in the last column, listed with their results in the README's table of results.
        the core is drawn.
      - ``ring`` bench with estimated wire loads (f_ring, 20 samples a corner).
        With Ca, Cb, Cc = 37, 11, 37 U the samples lie in 2.995 to 3.002 MHz
-       at tt and ff_hot, but two ss_cold samples miss (open).
+       at tt, 2.989 to 2.999 MHz at ff_hot, but two ss_cold samples miss (open).
    * - R3
      - The CI budget left out the planted faults and the analog configuration,
        and a modulator clock can cost far more CPU than planned.

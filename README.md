@@ -32,7 +32,7 @@ model or an extracted layout yet. Rows marked open are in `signoff/pending`.
 |---|---|---|---|---|
 | SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 15.1 dB | schematic | open |
 | SNDR, every corner (sndr_tran) | >= 44 dB | 15.1 (tt), 27.5 (ss_cold), 12.3 (ff_hot) dB | schematic | open |
-| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 2.9951 to 3.0024 (tt), 2.9178 to 3.0007 (ss_cold), 2.9955 to 2.9990 (ff_hot) MHz | schematic | open |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 2.9951 to 3.0024 (tt), 2.9178 to 3.0007 (ss_cold), 2.9885 to 2.9991 (ff_hot) MHz | schematic | open |
 | Quantizer thresholds, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.07 LSB worst at each corner; offset sigma estimate at most 7.5 mV | schematic | met |
 | Phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int1_cm, pm_int2_dm, pm_int2_cm) | >= 60 deg | INT1 68.0 to 78.8 (dm), 94.3 to 100.6 (cm); INT2 66.0 to 73.0 (dm), 97.9 to 103.7 (cm) deg | schematic | met |
 | Start-up, -40 C and 125 C (startup) | <= 20 us | 0.90 to 1.99 us | schematic | met |
