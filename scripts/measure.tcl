@@ -153,6 +153,12 @@ proc ::measure::fft {values} {
     return [list $re $im]
 }
 
+# Power of a full-scale sine in its three Hann bins
+# A sine of amplitude A puts A^2 N^2 / 16 * 3/2 there.
+proc ::measure::full_scale_power {count {full_scale 4.0}} {
+    return [expr {$full_scale * $full_scale * $count * $count * 3.0 / 32.0}]
+}
+
 # Power in each bin of a windowed record
 proc ::measure::bin_powers {values} {
     lassign [fft [hann $values]] re im
@@ -203,9 +209,7 @@ proc ::measure::sndr {values fs centre half_band {full_scale 4.0}} {
     }
 
     # Scale to full scale
-    # A Hann window's power gain is 3/8 of the record, and a sine of amplitude A
-    # puts A^2 N^2 / 16 * 3/2 in its three bins.
-    set full [expr {$full_scale * $full_scale * $count * $count * 3.0 / 32.0}]
+    set full [full_scale_power $count $full_scale]
     return [dict create \
         sndr_db [expr {10.0 * log10($signal / $noise)}] \
         signal_dbfs [expr {10.0 * log10($signal / $full)}] \

@@ -14,7 +14,7 @@ if {[llength $codes] != 512} {
 
 # Write bin, frequency and power relative to full scale
 set powers [measure::bin_powers $codes]
-set full [expr {4.0 * 4.0 * 512 * 512 * 3.0 / 32.0}]
+set full [measure::full_scale_power 512]
 set channel [open $table_path w]
 puts $channel "# bin f_mhz power_dbfs"
 for {set bin 1} {$bin < 256} {incr bin} {
