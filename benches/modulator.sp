@@ -12,17 +12,23 @@ Laoring modulator, -3 dBFS tone 3 bins above fs/4
 * modulator with test mode off
 xdut vdd vss inp inn refp refn clk vss vss vss q8 q7 q6 q5 q4 q3 q2 q1 laoring
 
-* A looser truncation tolerance halves the time points and moved the ring by 0.007 %
+* Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
+* the step before it, and with longer steps the hold latches flipped there.
 .options klu trtol=20
-.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
-.tran {period/4} {545*period}
+.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
+.tran {period/4} {545*period} 0 0.5n
 
 .control
 run
 rusage trantime tranpoints
-linearize v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 set wr_singlescale
 set wr_vecnames
+
+* keep every time point for the glitch count
+wrdata glitches.txt v(xdut.ph2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
+
+* resample for the strobes
+linearize v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 wrdata levels.txt v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 .endc
 .end

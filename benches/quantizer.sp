@@ -63,6 +63,10 @@ cq2 q2 0 20f
 cq1 q1 0 20f
 
 .save v(vdd) v(clk) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xq.tap_p050)
+* This bench keeps its 4 ns step. Its strobe is the clock source's own edge,
+* so no hold latch waits through a clock corner, and with a 0.5 ns step the
+* eight thresholds read the same at every corner at two and a half times the
+* CPU time.
 .tran 4n {tstop}
 
 .control

@@ -19,18 +19,25 @@ rkick kick_source kick 100
 
 xdut vdd vss inp inn refp refn clk test_en int_rst kick q8 q7 q6 q5 q4 q3 q2 q1 laoring
 
-* A looser truncation tolerance halves the time points and moved the ring by 0.007 %
+* Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
+* the step before it, and with longer steps the hold latches flipped there.
 .options klu trtol=20
 .save v(xdut.o2p) v(xdut.o2n)
-.tran {period/4} {53*period}
+.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
+.tran {period/4} {53*period} 0 0.5n
 
 .control
 run
 rusage trantime
-linearize v(xdut.o2p) v(xdut.o2n)
-let j = v(xdut.o2p) - v(xdut.o2n)
 set wr_singlescale
 set wr_vecnames
+
+* keep every time point for the glitch count
+wrdata glitches.txt v(xdut.ph2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
+
+* resample J for the strobes
+linearize v(xdut.o2p) v(xdut.o2n)
+let j = v(xdut.o2p) - v(xdut.o2n)
 wrdata ring.txt j
 .endc
 .end

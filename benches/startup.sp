@@ -47,7 +47,8 @@ cbias ibs 0 10p
 
 .control
 save v(cm1s) v(cm2s) v(ibs) i(vdd) v(vcm)
-tran 2n 6u
+* Hold the step to 0.5 ns, as in every bench with the clocked switches.
+tran 2n 6u 0 0.5n
 
 * final values over the last microsecond
 meas tran cm1_end avg v(cm1s) from=5u to=6u

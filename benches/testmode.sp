@@ -30,16 +30,23 @@ ckick kick vss 20f
 
 xdut vdd vss inp inn refp refn clk test_en int_rst kick q8 q7 q6 q5 q4 q3 q2 q1 laoring
 
-* A looser truncation tolerance halves the time points and moved the ring by 0.007 %
+* Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
+* the step before it, and with longer steps the hold latches flipped there.
 * ngspice cuts trtol to 1 once an XSPICE device is present, which took five
-* times the time points, so xtrtol keeps it
+* times the time points, so xtrtol keeps it.
 .options klu trtol=20 xtrtol=20
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.o2p) v(xdut.o2n)
-.tran {period/4} {300*period}
+.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
+.tran {period/4} {300*period} 0 0.5n
 
 .control
 run
 rusage trantime
+
+* keep every time point for the glitch count
+set wr_singlescale
+set wr_vecnames
+wrdata glitches.txt v(xdut.ph2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 
 * read the code and its flag at the end
 let t_read = time[length(time) - 1] - 5n

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed twice before circuit work by reviewers who had only the
 specification and the plan. The first review found R1 to R9 and the second S1
-to S3. Every case below was worked by hand or with small ideal-loop models, and
-each names the test or run that now covers it. Figures come from the runs named
+to S3. Every case of those two reviews was worked by hand or with small
+ideal-loop models. The first whole circuit was then reviewed by reading its
+cells, benches and measurement code and by running the modulator with more
+nodes saved, which found CR1 to CR17. Each case names the test or run that now
+covers it, or says that it is still open. Figures come from the runs named
 in the last column, listed with their results in the README's table of results.
 
 .. list-table::
@@ -126,3 +129,124 @@ in the last column, listed with their results in the README's table of results.
        quadrant.
      - Not built yet: the agreement bench stands in signoff/pending with this
        rule in its entry.
+   * - CR1
+     - With the trapezoidal method at trtol=20 and the default maximum step,
+       the comparators' hold latches flipped in the first time step after the
+       clock's rising edge while phase 2 was still high, and the DAC took the
+       changed code. At tt 48 of 258 clocks flipped, the loop overloaded and
+       the record read 15.1 dB.
+     - high
+     - Every transient bench with the clocked switches holds its maximum step
+       to 0.5 ns. Each loop bench counts the quantizer output changes while
+       phase 2 is high, and a project row holds that count at 0 at every
+       corner. The quantizer bench keeps its 4 ns step, because its strobe is
+       the clock source's own edge and its thresholds read the same with the
+       short step at every corner.
+     - Rows code_glitches (modulator), code_glitches_testmode,
+       code_glitches_power and code_glitches_ring (20 samples a corner). The
+       note on hold-latch flips gives the runs with and without the short
+       step.
+   * - CR2
+     - The loop-gain bench loads INT2 with 50 fF, a tenth of the quantizer's
+       0.5 pF, and copies the resonator by hand.
+     - high
+     - Load INT2 with the quantizer cell and break the loop in the
+       resonator's own netlist.
+     - Open.
+   * - CR3
+     - A common-mode loop of inverted sign would read a margin near 270
+       degrees and pass.
+     - high
+     - Refuse a loop whose gain at 1 kHz is not positive and above 20 dB.
+     - Open.
+   * - CR4
+     - The start-up bench passes a bias that never starts, because it only
+       asks when each trace stops moving.
+     - high
+     - Fail unless the bias current ends within 20 % of its operating point
+       and both output common modes near vcm.
+     - Open.
+   * - CR5
+     - A stuck, halved or mirrored test-mode code still lands inside the
+       1 % window, because the ring sits within 3 codes of zero.
+     - medium
+     - Fit the ring from J in the same run and hold the code within one LSB
+       of it.
+     - Open.
+   * - CR6
+     - The logic bench ignores unknown values after reset and never checks the
+       widths of int_rst and kick.
+     - medium
+     - Four-state comparisons, width checks and a reset during acquisition.
+     - Open.
+   * - CR7
+     - The measurement tests do not pin the band edges, and the modulator's
+       post takes any in-band bin as the tone.
+     - medium
+     - Tones at the edge bins, and a post that fails unless the tone is at
+       bin 131 within 0.5 dB of -3 dBFS.
+     - Open.
+   * - CR8
+     - The threshold bench holds o2 at the ladder's midpoint and steps only
+       upwards, while the thresholds move 1.6 to 2 mV per mV of common mode.
+     - medium
+     - Measure each threshold at the loop's common-mode extremes on rising and
+       falling staircases.
+     - Open.
+   * - CR9
+     - Slow-hot and fast-cold crossings are never simulated.
+     - medium
+     - Run each block's shortest bench once at the crossed corners.
+     - Open.
+   * - CR10
+     - The OTA's gain at swing is 48.6 to 55.6 dB, not 70 dB, so the ring's
+       gain term reaches -1 % and spreads over corners.
+     - medium
+     - Raise the gain, or carry the measured gain into the model and show the
+       cost.
+     - Open.
+   * - CR11
+     - INT2 settles in 4.65 to 5.1 ns at ss_cold against 4.5 ns, before its
+       real load is counted.
+     - medium
+     - Re-measure with the quantizer load and resize.
+     - Open.
+   * - CR12
+     - Correct numerics cost up to 5.9 s a modulator clock, and 474 of the
+       loop's 778 MOSFETs sit in the DAC's gating logic and the quantizer.
+     - high
+     - Measure every bench's CPU time at the corrected settings and remove
+       devices that do no work.
+     - Open. The short maximum step of CR1 keeps the trapezoidal method at
+       trtol=20, whose cost the README's bench table gives.
+   * - CR13
+     - At 5.9 s a clock the planned benches do not fit CI.
+     - high
+     - A target of 3 s a modulator clock at tt, measured alone, and a shorter
+       ring bench.
+     - Open.
+   * - CR14
+     - The first suggested planted faults are caught only by the long SNDR
+       rows.
+     - high
+     - Plant faults that short rows catch.
+     - Open. No fault is planted yet.
+   * - CR15
+     - Whole units of Cb step the ring by about 0.75 %, so Cb alone cannot
+       centre it within the window once the core is extracted.
+     - high
+     - Centre on the counts of Ca, Cb and Cc together.
+     - Open, with the layout.
+   * - CR16
+     - A 20 mV common-mode band in the start-up check would fail a working
+       circuit, whose CMFB leaves about 25 mV.
+     - medium
+     - A band of 100 mV.
+     - Open, with CR4.
+   * - CR17
+     - Crossed corners cannot be rows of the models configuration without
+       binding every locked row there.
+     - medium
+     - Temperature and supply crossings as ``at`` on project rows, resistor
+       and capacitor crossings run outside CI and recorded.
+     - Open, with CR9.

@@ -339,3 +339,31 @@ proc ::measure::strobe {table names first period count} {
     }
     return $strobes
 }
+
+# Count code changes while a phase is high
+# A change counts when a bit crosses the threshold between two time points
+# and the phase is above it at either point. Returns the count and the times.
+proc ::measure::glitches {table names phase threshold} {
+    set times [column $table time]
+    if {[llength $times] < 2} {
+        error "measure: the table holds fewer than two times"
+    }
+    set gate [column $table $phase]
+    set count 0
+    set when {}
+    foreach name $names {
+        set previous ""
+        set previous_high 0
+        foreach time $times level [column $table $name] high $gate {
+            set bit [expr {$level > $threshold}]
+            set high [expr {$high > $threshold}]
+            if {$previous ne "" && $bit != $previous && ($high || $previous_high)} {
+                incr count
+                lappend when $time
+            }
+            set previous $bit
+            set previous_high $high
+        }
+    }
+    return [dict create count $count times [lsort -real $when]]
+}

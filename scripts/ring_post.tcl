@@ -15,3 +15,6 @@ set result [measure::ring $samples 12e6]
 puts [format "f_ring_mhz = %.6f" [expr {[dict get $result f_hz] / 1e6}]]
 puts [format "decay_per_clock = %.6f" [dict get $result decay]]
 puts [format "ring_peak_v = %.4f" [tcl::mathfunc::max {*}[lmap value $samples {expr {abs($value)}}]]]
+
+# Count code changes in phase 2
+source [file join [file dirname [info script]] glitch_post.tcl]

@@ -293,6 +293,54 @@ check strobe_beyond {
     must_fail {measure::strobe $table {a} 1e-9 2e-9 2} {no row}
 }
 
+# Code changes while phase 2 is high
+# Bit a changes once in each phase, bit b once as phase 2 rises and once in
+# phase 1, so two of the four changes count.
+proc glitch_table {} {
+    return [dict create names {time ph2 a b} rows {
+        {0.0e-9 0.0 0.0 1.8} {1.0e-9 0.0 1.8 1.8} {2.0e-9 1.8 1.8 0.0}
+        {3.0e-9 1.8 0.0 0.0} {4.0e-9 0.0 0.0 0.0} {5.0e-9 0.0 0.0 1.8}}]
+}
+
+check glitches_count {
+    set result [measure::glitches [glitch_table] {a b} ph2 0.9]
+    set fault [near [dict get $result count] 2 0 count]
+    if {$fault eq "" && [dict get $result times] ne {2.0e-9 3.0e-9}} {
+        set fault "times [dict get $result times]"
+    }
+    set fault
+}
+
+# The gate's sense matters
+check glitches_other_phase {
+    set table [glitch_table]
+    set rows {}
+    foreach row [dict get $table rows] {
+        lset row 1 [expr {1.8 - [lindex $row 1]}]
+        lappend rows $row
+    }
+    dict set table rows $rows
+    set result [measure::glitches $table {a b} ph2 0.9]
+    near [dict get $result count] 3 0 count
+}
+
+# Steady codes give no glitch
+check glitches_none {
+    set table [dict create names {time ph2 a} rows {{0 0 1.8} {1e-9 1.8 1.8} {2e-9 0 1.8}}]
+    set result [measure::glitches $table {a} ph2 0.9]
+    near [dict get $result count] 0 0 count
+}
+
+# A missing bit fails
+check glitches_missing_bit {
+    must_fail {measure::glitches [glitch_table] {a c} ph2 0.9} {no column c}
+}
+
+# A garbled waveform file fails
+check glitches_garbled {
+    must_fail {measure::glitches [measure::read_table [file join $cases table_garbled.txt]] {a} ph2 0.9} {no number|fields}
+}
+
 if {[llength $missed] > 0} {
     puts "listed misses: [join $missed {, }]"
 }
