@@ -342,27 +342,37 @@ proc ::measure::strobe {table names first period count} {
 
 # Count code changes while a phase is high
 # A change counts when a bit crosses the threshold between two time points
-# and the phase is above it at either point. Returns the count and the times.
+# and the phase is above it at either point. Counting starts when the phase
+# first falls, because the latches hold no decision before the first strobe
+# and may leave the operating point at mid-rail. Returns the count and the
+# times.
 proc ::measure::glitches {table names phase threshold} {
     set times [column $table time]
     if {[llength $times] < 2} {
         error "measure: the table holds fewer than two times"
     }
-    set gate [column $table $phase]
+    set gate {}
+    foreach level [column $table $phase] {
+        lappend gate [expr {$level > $threshold}]
+    }
+    set first [lsearch -exact [lrange $gate [lsearch -exact $gate 1] end] 0]
+    if {[lsearch -exact $gate 1] < 0 || $first < 0} {
+        error "measure: $phase never falls, so no strobe was taken"
+    }
+    set first [expr {$first + [lsearch -exact $gate 1]}]
+
     set count 0
     set when {}
     foreach name $names {
-        set previous ""
-        set previous_high 0
-        foreach time $times level [column $table $name] high $gate {
-            set bit [expr {$level > $threshold}]
-            set high [expr {$high > $threshold}]
-            if {$previous ne "" && $bit != $previous && ($high || $previous_high)} {
+        set levels [column $table $name]
+        set previous [expr {[lindex $levels $first] > $threshold}]
+        for {set index [expr {$first + 1}]} {$index < [llength $times]} {incr index} {
+            set bit [expr {[lindex $levels $index] > $threshold}]
+            if {$bit != $previous && ([lindex $gate $index] || [lindex $gate $index-1])} {
                 incr count
-                lappend when $time
+                lappend when [lindex $times $index]
             }
             set previous $bit
-            set previous_high $high
         }
     }
     return [dict create count $count times [lsort -real $when]]

@@ -294,24 +294,29 @@ check strobe_beyond {
 }
 
 # Code changes while phase 2 is high
-# Bit a changes once in each phase, bit b once as phase 2 rises and once in
-# phase 1, so two of the four changes count.
+# Phase 2 is high at the start and falls at 1 ns, which starts the count, so
+# bit a's change at 0.5 ns is left out. After that bit a changes once in each
+# phase, and bit b once as phase 2 rises and once in phase 1, so two of the
+# four changes count.
 proc glitch_table {} {
     return [dict create names {time ph2 a b} rows {
-        {0.0e-9 0.0 0.0 1.8} {1.0e-9 0.0 1.8 1.8} {2.0e-9 1.8 1.8 0.0}
-        {3.0e-9 1.8 0.0 0.0} {4.0e-9 0.0 0.0 0.0} {5.0e-9 0.0 0.0 1.8}}]
+        {0.0e-9 1.8 1.8 1.8} {0.5e-9 1.8 0.0 1.8} {1.0e-9 0.0 0.0 1.8}
+        {2.0e-9 0.0 1.8 1.8} {3.0e-9 1.8 1.8 0.0} {4.0e-9 1.8 0.0 0.0}
+        {5.0e-9 0.0 0.0 0.0} {6.0e-9 0.0 0.0 1.8}}]
 }
 
 check glitches_count {
     set result [measure::glitches [glitch_table] {a b} ph2 0.9]
     set fault [near [dict get $result count] 2 0 count]
-    if {$fault eq "" && [dict get $result times] ne {2.0e-9 3.0e-9}} {
+    if {$fault eq "" && [dict get $result times] ne {3.0e-9 4.0e-9}} {
         set fault "times [dict get $result times]"
     }
     set fault
 }
 
 # The gate's sense matters
+# Inverted, the phase first falls at 3 ns. Bit a's change at 4 ns then falls
+# in a low stretch, and only bit b's change at 6 ns counts.
 check glitches_other_phase {
     set table [glitch_table]
     set rows {}
@@ -321,14 +326,24 @@ check glitches_other_phase {
     }
     dict set table rows $rows
     set result [measure::glitches $table {a b} ph2 0.9]
-    near [dict get $result count] 3 0 count
+    set fault [near [dict get $result count] 1 0 count]
+    if {$fault eq "" && [dict get $result times] ne {6.0e-9}} {
+        set fault "times [dict get $result times]"
+    }
+    set fault
 }
 
 # Steady codes give no glitch
 check glitches_none {
-    set table [dict create names {time ph2 a} rows {{0 0 1.8} {1e-9 1.8 1.8} {2e-9 0 1.8}}]
+    set table [dict create names {time ph2 a} rows {{0 1.8 1.8} {1e-9 0 1.8} {2e-9 1.8 1.8} {3e-9 0 1.8}}]
     set result [measure::glitches $table {a} ph2 0.9]
     near [dict get $result count] 0 0 count
+}
+
+# A phase that never falls fails
+check glitches_no_strobe {
+    set table [dict create names {time ph2 a} rows {{0 0 1.8} {1e-9 1.8 0} {2e-9 1.8 1.8}}]
+    must_fail {measure::glitches $table {a} ph2 0.9} {never falls}
 }
 
 # A missing bit fails

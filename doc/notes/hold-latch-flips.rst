@@ -21,8 +21,11 @@ Fix
   0.5 ns (``.tran`` tmax), which keeps the first step after a clock corner
   near 0.05 ns. The modulator, test-mode, power and ring benches print
   code_glitches, the number of quantizer output changes while phase 2 is
-  high, and project rows hold it at 0 at every corner. The test-mode bench
-  keeps xtrtol equal to trtol.
+  high, and project rows hold it at 0 at every corner. The count starts when
+  phase 2 first falls, because the hold latches can leave the operating point
+  at mid-rail and settle in the first phase 2, as two ss_cold samples of the
+  ring bench did about 2 ns into the run. The test-mode bench keeps xtrtol
+  equal to trtol.
 
   The quantizer bench keeps its 4 ns step and the default trtol. Its strobe
   is the clock source's own edge, so no hold latch waits through a clock
