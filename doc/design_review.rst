@@ -40,17 +40,18 @@ in the last column, listed with their results in the README's table of results.
        estimated in the schematics. Cb is centred on the extracted ring once
        the core is drawn.
      - ``ring`` bench with estimated wire loads (f_ring, 20 samples a corner).
-       With Ca, Cb, Cc = 37, 11, 37 U the samples lie in 2.995 to 3.002 MHz
-       at tt, 2.989 to 2.999 MHz at ff_hot, but two ss_cold samples miss (open).
+       With Ca, Cb, Cc = 37, 11, 37 U the samples lie in 2.993 to 3.001 MHz
+       at tt, 2.987 to 2.999 MHz at ff_hot, but two ss_cold samples miss (open).
    * - R3
      - The CI budget left out the planted faults and the analog configuration,
        and a modulator clock can cost far more CPU than planned.
      - high
      - Three corners, every long bench with its ``minutes``, the model fault
        aimed at a short row, and the modulator's CPU time per clock measured.
-     - ``modulator`` prints cpu_s_per_clock (4.3 to 4.7 s, so a 545-clock
-       run takes about 40 minutes); the README lists each bench's time and
-       CI prints each configuration's time.
+     - ``modulator`` prints cpu_s_per_clock (5.5 to 6.2 s in CI with the
+       0.5 ns maximum step, so a 545-clock run takes about 55 minutes); the
+       README lists each bench's time and CI prints each configuration's
+       time.
    * - R4
      - One 512-clock record leaves 8 to 10 noise bins, so two equal loops can
        differ by more than 3 dB in in-band noise.

@@ -24,20 +24,21 @@ and Verilator.
 ## Results
 
 Every figure below is schematic (no layout is drawn yet) and comes from the
-`signoff run signoff/laoring.toml` of commit ef4bb43 (the CI run of that
-commit on 8 cores), except where a row names another run. No figure is from a
+`signoff run signoff/laoring.toml` in the CI run of commit 33e17de on 8 cores,
+on a clean clone, except where a row names another run. No figure is from a
 model or an extracted layout yet. Rows marked open are in `signoff/pending`.
 
 | Row | Limit | Measured | Kind | Status |
 |---|---|---|---|---|
-| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 15.1 dB | schematic | open |
-| SNDR, every corner (sndr_tran) | >= 44 dB | 15.1 (tt), 27.5 (ss_cold), 12.3 (ff_hot) dB | schematic | open |
-| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 2.9951 to 3.0024 (tt), 2.9178 to 3.0007 (ss_cold), 2.9885 to 2.9991 (ff_hot) MHz | schematic | open |
+| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 50.8 dB | schematic | met |
+| SNDR, every corner (sndr_tran) | >= 44 dB | 50.8 (tt), 47.7 (ss_cold), 51.0 (ff_hot) dB | schematic | met |
+| Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | schematic | met |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 2.9929 to 3.0008 (tt), 2.9110 to 2.9981 (ss_cold), 2.9865 to 2.9992 (ff_hot) MHz | schematic | open |
 | Quantizer thresholds, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.07 LSB worst at each corner; offset sigma estimate at most 7.5 mV | schematic | met |
 | Phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int1_cm, pm_int2_dm, pm_int2_cm) | >= 60 deg | INT1 68.0 to 78.8 (dm), 94.3 to 100.6 (cm); INT2 66.0 to 73.0 (dm), 97.9 to 103.7 (cm) deg | schematic | met |
 | Start-up, -40 C and 125 C (startup) | <= 20 us | 0.90 to 1.99 us | schematic | met |
-| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.000 (tt, code 0), 2.99625 (ss_cold and ff_hot, code -1) MHz, valid at every corner | schematic | met |
-| Power, tt (power) | <= 7 mW | 3.92 mW (and 0.10 mW from the references) | schematic | met |
+| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.000 (tt, code 0), 2.9925 (ss_cold and ff_hot, code -2) MHz, valid at every corner | schematic | met |
+| Power, tt (power) | <= 7 mW | 3.93 mW (and 0.10 mW from the references) | schematic | met |
 | Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
 | Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
 | Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
@@ -72,23 +73,46 @@ make test
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at every
 corner and sample that its rows ask for. The times are wall-clock seconds of
-one run in the CI run of commit ef4bb43, with eight runs sharing the 8 cores;
-the modulator's CPU time per clock is its own figure, cpu_s_per_clock.
+one run in the CI run of commit 33e17de, with eight runs sharing the 8 cores.
+The modulator's CPU time per clock is its own figure, cpu_s_per_clock.
 
 | Bench | Figures | Runs | Seconds a run | Minutes allowed |
 |---|---|---|---|---|
-| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, cpu_s_per_clock (4.27 to 4.71) | 3 | 2,437 (2,577 at most) | 90 |
-| testmode | f_code_mhz, code, valid | 3 | 1,023 (1,069 at most) | 60 |
-| ring | f_ring_mhz, decay_per_clock, ring_peak_v | 60 | 202 (239 at most) | 15 |
-| quantizer | threshold_error_lsb, thr_k_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 62 (76 at most) | 10 |
-| stability | pm_int{1,2}_{dm,cm}_deg, each phase setup, tau_int1_ns, tau_int2_ns, a0_db | 6 | 44 (62 at most) | 5 |
-| startup | settle_us, idd_ma | 6 | 310 (376 at most) | 10 |
-| power | power_mw, reference_power_mw | 1 | 315 | 20 |
-| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 23 (27 at most) | 5 |
+| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, cpu_s_per_clock (5.5 to 6.2) | 3 | 3,209 (3,403 at most) | 90 |
+| testmode | f_code_mhz, code, valid, code_glitches | 3 | 1,685 (1,700 at most) | 60 |
+| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 60 | 297 (370 at most) | 15 |
+| quantizer | threshold_error_lsb, thr_k_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 49 (64 at most) | 10 |
+| stability | pm_int{1,2}_{dm,cm}_deg, each phase setup, tau_int1_ns, tau_int2_ns, a0_db | 6 | 31 (35 at most) | 5 |
+| startup | settle_us, idd_ma | 6 | 404 (487 at most) | 15 |
+| power | power_mw, reference_power_mw, code_glitches | 3 | 422 (436 at most) | 20 |
+| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 25 (32 at most) | 5 |
 | logic | mismatches | 1 | under 1 | 5 |
 
-The sign-off took 4,622 s (77 minutes) on 8 cores, and the whole CI run about 80 minutes.
+The sign-off took 6,266 s (104 minutes) on 8 cores, and the whole CI run
+105 minutes, which is more than the 100 minutes aimed at and within CI's
+limit of 120. The test-mode runs start last, after the start-up runs, and set
+the end. Lowering the modulator's CPU time a clock and shortening the ring
+bench are still to come.
 
+### Simulation settings
+
+Every transient bench with the clocked switches runs the trapezoidal method at
+trtol=20 with `.tran`'s maximum step held to 0.5 ns. With the default step the
+comparators' hold latches flipped in the first step after the clock's edge,
+while the DAC followed q, and the modulator read 15.1 dB at tt in the CI run
+of commit ef4bb43 (the design-failure note "Hold latches flipping between
+strobes" gives the runs).
+The modulator, test-mode, power and ring benches print code_glitches, the
+number of quantizer output changes while phase 2 is high, counted from the
+first fall of phase 2, and project rows hold it at 0 at every corner. The short
+step raised the modulator's CPU time from 4.3 to 4.7 s a clock in the CI run
+of commit ef4bb43 to 5.5 to 6.2 s in that of commit 33e17de.
+
+The quantizer bench keeps its 4 ns step and the default trtol, because its
+strobe is the clock source's own edge and its thresholds read the same with
+the short step at every corner, at two and a half times the CPU time. The
+test-mode bench sets xtrtol equal to trtol, since ngspice otherwise drops to
+trtol=1 once an XSPICE device is present.
 
 ## Blocks
 
