@@ -13,9 +13,11 @@ xdut vdd vss inp inn refp refn clk vss vss vss q8 q7 q6 q5 q4 q3 q2 q1 laoring
 * Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
 * the step before it, and with longer steps the hold latches flipped there.
 .options klu trtol=20
-.save i(vdd) i(vrefp) i(vrefn) v(vdd)
+.save i(vdd) i(vrefp) i(vrefn)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
 .tran {period/4} {80*period} 0 0.5n
+.csparam period={period}
+.csparam vdd_volts={vdd}
 
 .control
 run
@@ -23,8 +25,6 @@ run
 * average over 64 clocks after 16 of settling
 * The averages are taken here, not by .meas lines, because batch mode runs
 * the transient a second time for a deck with .meas lines and a run command.
-let period = 83.333333e-9
-let vdd_volts = v(vdd)[0]
 let from_time = 16*period
 let to_time = 80*period
 meas tran supply_current avg i(vdd) from=$&from_time to=$&to_time

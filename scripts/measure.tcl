@@ -355,11 +355,11 @@ proc ::measure::glitches {table names phase threshold} {
     foreach level [column $table $phase] {
         lappend gate [expr {$level > $threshold}]
     }
-    set first [lsearch -exact [lrange $gate [lsearch -exact $gate 1] end] 0]
-    if {[lsearch -exact $gate 1] < 0 || $first < 0} {
+    set rise [lsearch -exact $gate 1]
+    set first [expr {$rise < 0 ? -1 : [lsearch -exact -start $rise $gate 0]}]
+    if {$first < 0} {
         error "measure: $phase never falls, so no strobe was taken"
     }
-    set first [expr {$first + [lsearch -exact $gate 1]}]
 
     set count 0
     set when {}
@@ -376,4 +376,20 @@ proc ::measure::glitches {table names phase threshold} {
         }
     }
     return [dict create count $count times [lsort -real $when]]
+}
+
+# Report the code changes of a loop bench's run
+# The bench writes glitches.txt with phase 2 and the eight comparator outputs.
+proc ::measure::report_glitches {folder vdd} {
+    set path [file join $folder glitches.txt]
+    puts "reading $path"
+    set names {}
+    for {set bit 1} {$bit <= 8} {incr bit} {
+        lappend names "v(q$bit)"
+    }
+    set result [glitches [read_table $path] $names v(xdut.ph2) [expr {$vdd / 2.0}]]
+    if {[dict get $result count] > 0} {
+        puts "code changes in phase 2 at [lrange [dict get $result times] 0 19] s"
+    }
+    puts "code_glitches = [dict get $result count]"
 }

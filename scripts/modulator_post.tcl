@@ -32,7 +32,7 @@ puts [format "signal_dbfs = %.3f" [dict get $result signal_dbfs]]
 puts [format "tone_mhz = %.7f" [expr {[dict get $result tone_hz] / 1e6}]]
 
 # Count code changes in phase 2
-source [file join [file dirname [info script]] glitch_post.tcl]
+measure::report_glitches $folder $vdd
 
 # Report the CPU time per clock
 set channel [open [file join $folder run.log]]

@@ -17,4 +17,4 @@ puts [format "decay_per_clock = %.6f" [dict get $result decay]]
 puts [format "ring_peak_v = %.4f" [tcl::mathfunc::max {*}[lmap value $samples {expr {abs($value)}}]]]
 
 # Count code changes in phase 2
-source [file join [file dirname [info script]] glitch_post.tcl]
+measure::report_glitches $folder $env(SIGNOFF_VDD)

@@ -351,6 +351,29 @@ check glitches_missing_bit {
     must_fail {measure::glitches [glitch_table] {a c} ph2 0.9} {no column c}
 }
 
+# A bench's waveform file is counted and reported
+# Bit q3 changes once while phase 2 is high after its first fall.
+check glitches_report {
+    set lines [list "time v(xdut.ph2) [join [lmap bit {1 2 3 4 5 6 7 8} {string cat v(q $bit )}] { }]"]
+    foreach {time phase q3} {0 1.8 0 1e-9 0 0 2e-9 1.8 0 3e-9 1.8 1.8 4e-9 0 1.8} {
+        lappend lines "$time $phase 1.8 1.8 $q3 0 0 0 0 0"
+    }
+    set folder [file dirname [scratch report/glitches.txt $lines]]
+    set script "lappend auto_path [list [file join $::here .. scripts]]
+        package require laoring_measure
+        measure::report_glitches [list $folder] 1.8"
+    set output [exec tclsh << $script]
+    if {![regexp {code_glitches = 1\n?$} $output]} {
+        return "printed: $output"
+    }
+    return ""
+}
+
+# A missing waveform file fails
+check glitches_report_missing {
+    must_fail {measure::report_glitches [file join $cases no_such_folder] 1.8} {no file}
+}
+
 # A garbled waveform file fails
 check glitches_garbled {
     must_fail {measure::glitches [measure::read_table [file join $cases table_garbled.txt]] {a} ph2 0.9} {no number|fields}
