@@ -218,6 +218,19 @@ proc ::measure::sndr {values fs centre half_band {full_scale 4.0}} {
         noise_bins [expr {$high - $low + 1 - 3}]]
 }
 
+# Refuse a record whose tone is not the one applied
+# The bin is the tone's bin in the record, the level its power in dBFS.
+proc ::measure::check_tone {result fs count bin level tolerance} {
+    set found [expr {round([dict get $result tone_hz] * $count / double($fs))}]
+    if {$found != $bin} {
+        error "measure: the tone is at bin $found, not at bin $bin"
+    }
+    set signal [dict get $result signal_dbfs]
+    if {abs($signal - $level) > $tolerance} {
+        error [format "measure: the tone is at %.2f dBFS, not within %.2f dB of %.2f dBFS" $signal $tolerance $level]
+    }
+}
+
 # Ring frequency and decay from strobed samples
 # Fits x[n] = a1 x[n-1] + a2 x[n-2] + c by least squares, so a damped sine
 # with an offset gives r^2 = -a2 and cos(theta) = a1 / (2 r).

@@ -26,10 +26,14 @@ close $channel
 
 # Measure the record
 set result [measure::sndr $codes 12e6 3e6 150e3]
-puts [format "sndr_db = %.3f" [dict get $result sndr_db]]
-puts [format "noise_dbfs = %.3f" [dict get $result noise_dbfs]]
 puts [format "signal_dbfs = %.3f" [dict get $result signal_dbfs]]
 puts [format "tone_mhz = %.7f" [expr {[dict get $result tone_hz] / 1e6}]]
+
+# Check the tone before any figure of the record
+# The applied tone is -3 dBFS at 3.0703125 MHz, bin 131 of 512.
+measure::check_tone $result 12e6 $record 131 -3.0 0.5
+puts [format "sndr_db = %.3f" [dict get $result sndr_db]]
+puts [format "noise_dbfs = %.3f" [dict get $result noise_dbfs]]
 
 # Count code changes in phase 2
 measure::report_glitches $folder $vdd

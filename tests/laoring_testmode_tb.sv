@@ -17,6 +17,10 @@ module laoring_testmode_tb;
 
     int mismatches = 0;
     int cases = 0;
+    int int_rst_width = 0;
+    int kick_width = 0;
+    int int_rst_high = 0;
+    int kick_high = 0;
 
     laoring_testmode dut (
         .clk(clk), .rst_n(rst_n), .start(start), .q(q),
@@ -55,6 +59,42 @@ module laoring_testmode_tb;
         end
     endtask
 
+    // Compare every bit, unknown and floating ones included
+    task automatic expect_bits(input string name, input logic [7:0] got, input logic [7:0] want);
+        cases++;
+        if (got !== want) begin
+            mismatches++;
+            $display("MISMATCH %s: got %b, expected %b", name, got, want);
+        end else begin
+            $display("ok       %s: %b", name, got);
+        end
+    endtask
+
+    // Check every output against its reset value
+    task automatic expect_reset_outputs(input string name);
+        expect_bits({name, " test_en"}, {7'b0, test_en}, 8'b0);
+        expect_bits({name, " int_rst"}, {7'b0, int_rst}, 8'b0);
+        expect_bits({name, " kick"}, {7'b0, kick}, 8'b0);
+        expect_bits({name, " valid"}, {7'b0, valid}, 8'b0);
+        expect_bits({name, " code"}, code, 8'b0);
+    endtask
+
+    // Measure the widths of int_rst and kick in clocks
+    always @(negedge clk) begin
+        if (int_rst === 1'b1) begin
+            int_rst_high++;
+        end else if (int_rst_high != 0) begin
+            int_rst_width = int_rst_high;
+            int_rst_high = 0;
+        end
+        if (kick === 1'b1) begin
+            kick_high++;
+        end else if (kick_high != 0) begin
+            kick_width = kick_high;
+            kick_high = 0;
+        end
+    end
+
     // Run the test sequence on a synthetic ring
     // The ring starts at the kick with the given relative offset from fs/4,
     // amplitude in LSB and decay per clock.
@@ -67,6 +107,8 @@ module laoring_testmode_tb;
         ringing = 0;
         sample = 0;
         clocks = 0;
+        int_rst_width = 0;
+        kick_width = 0;
         start = 1'b1;
         while (!valid && clocks < TIMEOUT_CLOCKS) begin
             @(posedge clk);
@@ -85,13 +127,44 @@ module laoring_testmode_tb;
                 expect_value({name, " early valid"}, clocks, 273, 0);
             end
         end
-        expect_value({name, " valid"}, int'(valid), int'(want_valid), 0);
+        expect_value({name, " int_rst clocks"}, int_rst_width, 8, 0);
+        expect_value({name, " kick clocks"}, kick_width, 1, 0);
+        expect_bits({name, " valid"}, {7'b0, valid}, {7'b0, want_valid});
         if (want_valid) begin
+            expect_bits({name, " code known"}, code ^ code, 8'b0);
             expect_value({name, " code"}, int'(code), want_code, tolerance);
         end
         start = 1'b0;
         repeat (3) @(posedge clk);
-        expect_value({name, " test_en cleared"}, int'(test_en), 0, 0);
+        expect_bits({name, " test_en cleared"}, {7'b0, test_en}, 8'b0);
+    endtask
+
+    // Reset the logic in the middle of an acquisition
+    task automatic reset_during_acquisition();
+        int clocks;
+        start = 1'b1;
+        clocks = 0;
+        while (kick !== 1'b1 && clocks < TIMEOUT_CLOCKS) begin
+            @(posedge clk);
+            clocks++;
+        end
+        repeat (100) begin
+            @(posedge clk);
+            #10;
+            q = thermometer(quantize(3.0 * $cos(2.0 * PI * 0.25 * clocks)));
+            clocks++;
+        end
+        rst_n = 1'b0;
+        #1;
+        expect_reset_outputs("reset during acquisition");
+        repeat (2) @(posedge clk);
+        start = 1'b0;
+        q = thermometer(0);
+        rst_n = 1'b1;
+        @(posedge clk);
+        #10;
+        expect_reset_outputs("after reset during acquisition");
+        repeat (2) @(posedge clk);
     endtask
 
     initial begin
@@ -101,8 +174,7 @@ module laoring_testmode_tb;
         @(posedge clk);
 
         // Check the sequence outputs after reset
-        expect_value("reset test_en", int'(test_en), 0, 0);
-        expect_value("reset valid", int'(valid), 0, 0);
+        expect_reset_outputs("reset");
 
         // Rings of known offset
         run_ring("ring +2%", 0.02, 3.0, 1.0, 16, 0, 1'b1);
@@ -113,6 +185,10 @@ module laoring_testmode_tb;
         run_ring("ring +12%", 0.12, 3.0, 1.0, 96, 2, 1'b1);
         run_ring("ring -12%", -0.12, 3.0, 1.0, -96, 2, 1'b1);
         run_ring("decaying ring +1%", 0.01, 3.5, 0.997, 8, 1, 1'b1);
+
+        // A reset mid-acquisition leaves known outputs and a working sequence
+        reset_during_acquisition();
+        run_ring("ring +1% after reset", 0.01, 3.0, 1.0, 8, 0, 1'b1);
 
         // A dead resonator gives no valid code
         run_ring("no ring", 0.0, 0.0, 1.0, 0, 0, 1'b0);

@@ -149,6 +149,76 @@ check sndr_edge_tone {
     must_fail {measure::sndr [tones 512 {{2.0 122 0.0}}] $fs 3e6 150e3} {band's edge}
 }
 
+# Band edges at bins 122 and 134
+# A Hann window puts 1/16 of a tone's power in each neighbour bin and 1/4 in its own,
+# so a tone at bin 121 or 135 adds one sixth of an in-band tone's noise, and a tone at
+# bin 120 or 136 adds none. With one noise tone inside at 127 the record reads
+# 53.01 dB, and each edge tone lowers that by 10 log10(7/6).
+set one_tone [expr {50.0 + 10.0 * log10(2.0)}]
+proc edge_record {extra} {
+    global amplitude noise_tone
+    set tone_list [list [list $amplitude 131 0.3] [list $noise_tone 127 2.0]]
+    foreach bin $extra {
+        lappend tone_list [list $noise_tone $bin 0.9]
+    }
+    return [tones 512 $tone_list]
+}
+
+check sndr_band_inside {
+    set result [measure::sndr [edge_record {}] $fs 3e6 150e3]
+    near [dict get $result sndr_db] $one_tone 0.01 sndr_db
+}
+
+check sndr_band_low_edge {
+    set result [measure::sndr [edge_record {121}] $fs 3e6 150e3]
+    near [dict get $result sndr_db] [expr {$one_tone - 10.0 * log10(7.0 / 6.0)}] 0.01 sndr_db
+}
+
+check sndr_band_high_edge {
+    set result [measure::sndr [edge_record {135}] $fs 3e6 150e3]
+    near [dict get $result sndr_db] [expr {$one_tone - 10.0 * log10(7.0 / 6.0)}] 0.01 sndr_db
+}
+
+check sndr_band_outside {
+    set result [measure::sndr [edge_record {120 136}] $fs 3e6 150e3]
+    near [dict get $result sndr_db] $one_tone 0.01 sndr_db
+}
+
+# A band one bin too wide or too narrow reads differently
+check sndr_band_width {
+    set record [edge_record {121 135}]
+    set right [dict get [measure::sndr $record $fs 3e6 150e3] sndr_db]
+    set wide [dict get [measure::sndr $record $fs 3e6 [expr {150e3 + 23437.5}]] sndr_db]
+    set narrow [dict get [measure::sndr $record $fs 3e6 [expr {150e3 - 23437.5}]] sndr_db]
+    set fault [near $right [expr {$one_tone - 10.0 * log10(8.0 / 6.0)}] 0.01 "sndr_db"]
+    if {$fault eq "" && abs($wide - $right) < 1.0} {
+        set fault "a band one bin wider reads $wide dB against $right dB"
+    }
+    if {$fault eq "" && abs($narrow - $right) < 1.0} {
+        set fault "a band one bin narrower reads $narrow dB against $right dB"
+    }
+    set fault
+}
+
+# The applied tone is accepted
+check tone_accepted {
+    set result [measure::sndr $record $fs 3e6 150e3]
+    measure::check_tone $result $fs 512 131 -3.0 0.5
+}
+
+# A tone in another bin is refused
+check tone_wrong_bin {
+    set result [measure::sndr [tones 512 [list [list $amplitude 129 0.3] [list $noise_tone 123 1.1]]] $fs 3e6 150e3]
+    must_fail {measure::check_tone $result $fs 512 131 -3.0 0.5} {bin 129, not at bin 131}
+}
+
+# A tone at the wrong level is refused
+check tone_wrong_level {
+    set weak [tones 512 [list [list [expr {$amplitude * 0.9}] 131 0.3] [list $noise_tone 123 1.1]]]
+    set result [measure::sndr $weak $fs 3e6 150e3]
+    must_fail {measure::check_tone $result $fs 512 131 -3.0 0.5} {not within 0.50 dB}
+}
+
 # Codes from a file
 check codes_read {
     set path [scratch codes_good.txt {0 1 -1 4 -4 2}]
