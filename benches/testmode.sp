@@ -36,7 +36,7 @@ xdut vdd vss inp inn refp refn clk test_en int_rst kick q8 q7 q6 q5 q4 q3 q2 q1 
 * times the time points, so xtrtol keeps it.
 .options klu trtol=20 xtrtol=20
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.o2p) v(xdut.o2n)
-.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
+.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2) v(kick)
 .tran {period/4} {300*period} 0 0.5n
 
 .control
@@ -67,5 +67,10 @@ let f_code_mhz = 3.0 * (1 + 0.00125 * code) * valid
 echo "code = $&code"
 echo "valid = $&valid"
 echo "f_code_mhz = $&f_code_mhz"
+
+* resample J and kick for the ring fit
+linearize v(xdut.o2p) v(xdut.o2n) v(kick)
+let j = v(xdut.o2p) - v(xdut.o2n)
+wrdata ring.txt j v(kick)
 .endc
 .end

@@ -179,14 +179,23 @@ in the last column, listed with their results in the README's table of results.
        widths of int_rst and kick.
      - medium
      - Four-state comparisons, width checks and a reset during acquisition.
-     - Open.
+     - ``logic`` bench: every output is compared with ``!==``, int_rst must
+       last 8 clocks and kick 1 in every sequence, and a reset 100 clocks
+       into an acquisition must leave known reset values and a working next
+       sequence. Copies of the logic with test_en reset to X, one reset clock
+       or a two-clock kick gave 3, 11 and 10 mismatches.
    * - CR7
      - The measurement tests do not pin the band edges, and the modulator's
        post takes any in-band bin as the tone.
      - medium
      - Tones at the edge bins, and a post that fails unless the tone is at
        bin 131 within 0.5 dB of -3 dBFS.
-     - Open.
+     - Tests sndr_band_inside, sndr_band_low_edge, sndr_band_high_edge,
+       sndr_band_outside and sndr_band_width put tones at bins 120, 121, 135
+       and 136 with known effect. Copies of the package with the upper edge
+       moved by +1 or -2 bins, or the lower edge by -1, failed 3, 2 and 4
+       tests. The modulator's post calls measure::check_tone before it prints
+       sndr_db (tests tone_accepted, tone_wrong_bin, tone_wrong_level).
    * - CR8
      - The threshold bench holds o2 at the ladder's midpoint and steps only
        upwards, while the thresholds move 1.6 to 2 mV per mV of common mode.
