@@ -173,7 +173,10 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - Fit the ring from J in the same run and hold the code within one LSB
        of it.
-     - Open.
+     - Row code_error on the ``testmode`` bench: its post fits the ring from
+       J over the logic's 256 acquisition clocks and prints the code less the
+       code of that frequency. At tt the logic read code 0 and J rang at
+       2.9986 MHz, so code_error was 0.364.
    * - CR6
      - The logic bench ignores unknown values after reset and never checks the
        widths of int_rst and kick.
