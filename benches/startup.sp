@@ -3,7 +3,8 @@ Resonator start-up from a supply ramp
 .include "../cells/resonator.spice"
 
 * supply and references ramp together over 1 us
-vdd vdd 0 pwl(0 0 1u {vdd})
+* The dc value serves the operating point taken before the ramp.
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vrefp refpsrc 0 pwl(0 0 1u 1.3)
 vrefn refnsrc 0 pwl(0 0 1u 0.5)
 rrefp refpsrc refp 50
@@ -18,8 +19,11 @@ rclk clksrc clk 100
 xphases vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phases
 
 * bias with its supply current sensed
+* The node sets lead the operating point to the running state, which a bias
+* without a working start-up also has.
 vbsense vdd vddbias 0
 xbias vddbias 0 vbn vbp vbcn vbcp bias
+.nodeset v(xbias.ng)=0.65 v(xbias.pg)=0.55
 
 * resonator with the sampler and a mid-scale DAC on its input
 rinp inp vcm 1.5k
@@ -46,6 +50,10 @@ rbias ib ibs 10k
 cbias ibs 0 10p
 
 .control
+* take the bias current at the operating point
+op
+print i(vbsense)
+
 save v(cm1s) v(cm2s) v(ibs) i(vdd) v(vcm)
 * Hold the step to 0.5 ns, as in every bench with the clocked switches.
 tran 2n 6u 0 0.5n
@@ -55,6 +63,21 @@ meas tran cm1_end avg v(cm1s) from=5u to=6u
 meas tran cm2_end avg v(cm2s) from=5u to=6u
 meas tran ib_end avg v(ibs) from=5u to=6u
 meas tran idd_end avg i(vdd) from=5u to=6u
+meas tran vcm_end avg v(vcm) from=5u to=6u
+
+* compare the end of the record with the operating point and vcm
+* A bias that has no running operating point counts as 100 % off.
+let ib_op = op1.vbsense#branch
+let bias_error = 100
+if ib_op > 1e-6
+  let bias_error = 100 * abs(ib_end / 1e4 - ib_op) / ib_op
+end
+let cm1_error = 1000 * abs(cm1_end - vcm_end)
+let cm2_error = 1000 * abs(cm2_end - vcm_end)
+let cm_error = cm1_error
+if cm2_error > cm_error
+  let cm_error = cm2_error
+end
 
 * last exit from each settling band
 let err_cm1 = abs(v(cm1s) - cm1_end)
@@ -71,12 +94,24 @@ if t_ib > t_last
   let t_last = t_ib
 end
 
-* A band left after 4.5 us means the record is too short to call settled, so no figure is printed.
+* A band left after 4.5 us means the record is too short to call settled,
+* and a bias or common mode far from its operating point has settled to the
+* wrong state, so neither prints a figure.
 let settle = (t_last - 1e-6) * 1e6
 let idd = -idd_end * 1e3
+let ib_ua = ib_end * 1e2
+let ib_op_ua = ib_op * 1e6
 if t_last < 4.5e-6
-  echo "settle_us = $&settle"
+  if bias_error <= 20
+    if cm_error <= 100
+      echo "settle_us = $&settle"
+    end
+  end
 end
+echo "bias_error_pct = $&bias_error"
+echo "cm_error_mv = $&cm_error"
+echo "ib_ua = $&ib_ua"
+echo "ib_op_ua = $&ib_op_ua"
 echo "idd_ma = $&idd"
 .endc
 

@@ -153,20 +153,37 @@ in the last column, listed with their results in the README's table of results.
      - high
      - Load INT2 with the quantizer cell and break the loop in the
        resonator's own netlist.
-     - Open.
+     - The loop-gain bench is the command benches/stability.tcl, which opens
+       the loops at the gates in the netlist that signoff gives it and loads
+       o2 with the quantizer cell. At tt, ss_cold and ff_hot at -40 C and
+       125 C the differential margins read 67.9 to 78.8 degrees (INT1) and
+       69.1 to 76.0 degrees (INT2) on the schematic. A flat copy of the
+       schematic, named as an extraction is, gave the same figures at tt and
+       -40 C. The drawn core is not run yet.
    * - CR3
      - A common-mode loop of inverted sign would read a margin near 270
        degrees and pass.
      - high
      - Refuse a loop whose gain at 1 kHz is not positive and above 20 dB.
-     - Open.
+     - The bench refuses such a loop with a margin of 0 and prints each
+       loop's gain at 1 kHz (loop_gain_*_1k_db). The common-mode loops of the
+       hold setups read 16.9 to 20.6 dB there, so pm_int1_cm and pm_int2_cm
+       miss at every corner and temperature except ff_hot at -40 C (and
+       pm_int2_cm at tt and -40 C). In the hold setup vg1 follows o1 through
+       Cf1, and 20 pF from vg1 to vcm raised INT1's common-mode loop gain at
+       tt and -40 C from 20.0 to 40.9 dB. Open.
    * - CR4
      - The start-up bench passes a bias that never starts, because it only
        asks when each trace stops moving.
      - high
      - Fail unless the bias current ends within 20 % of its operating point
        and both output common modes near vcm.
-     - Open.
+     - The start-up bench takes the bias current from an operating point of
+       the same deck and prints bias_error_pct and cm_error_mv, which the
+       project rows startup_bias and startup_common_mode hold. They read at
+       most 0.0004 % and 23.4 mV at tt, ss_cold and ff_hot at -40 C and 125 C.
+       With the start-up device deleted the bias stayed dead at tt and -40 C
+       (99.998 %), while both common modes still ended within 20.2 mV of vcm.
    * - CR5
      - A stuck, halved or mirrored test-mode code still lands inside the
        1 % window, because the ring sits within 3 codes of zero.
@@ -211,7 +228,9 @@ in the last column, listed with their results in the README's table of results.
        real load is counted.
      - medium
      - Re-measure with the quantizer load and resize.
-     - Open.
+     - Re-measured with the quantizer cell on o2: tau_int2 reads 3.80 to
+       5.66 ns, above 4.5 ns at tt and 125 C and at ss_cold. The resize is
+       open.
    * - CR12
      - Correct numerics cost up to 5.9 s a modulator clock, and 474 of the
        loop's 778 MOSFETs sit in the DAC's gating logic and the quantizer.
@@ -231,7 +250,11 @@ in the last column, listed with their results in the README's table of results.
        rows.
      - high
      - Plant faults that short rows catch.
-     - Open. No fault is planted yet.
+     - The fault tests/faults/bias_no_startup.patch deletes the bias cell's
+       start-up device and is caught by startup_bias at tt and -40 C. The
+       common-mode faults that the loop-gain bench's sign check would catch
+       cannot be shown while its common-mode rows already miss. The model
+       fault is open.
    * - CR15
      - Whole units of Cb step the ring by about 0.75 %, so Cb alone cannot
        centre it within the window once the core is extracted.
@@ -243,7 +266,9 @@ in the last column, listed with their results in the README's table of results.
        circuit, whose CMFB leaves about 25 mV.
      - medium
      - A band of 100 mV.
-     - Open, with CR4.
+     - Held by startup_common_mode at 100 mV. The outputs of a dead bias did
+       not reach a rail in the fault run, so startup_bias is the row that
+       catches it.
    * - CR17
      - Crossed corners cannot be rows of the models configuration without
        binding every locked row there.

@@ -393,3 +393,107 @@ proc ::measure::report_glitches {folder vdd} {
     }
     puts "code_glitches = [dict get $result count]"
 }
+
+# Combine two probe runs into a loop gain
+# Takes the node voltage of the voltage run and the probe source's current
+# of the current run, each a list of {real imaginary}, and returns the loop
+# gain T = -(v - i) / (1 + v - i) at each frequency (Tian et al., "Striving
+# for small-signal stability", 2001). The source's current is minus the
+# injected one in ngspice's sign, so T is positive for negative feedback.
+proc ::measure::tian {voltage current} {
+    if {[llength $voltage] != [llength $current] || [llength $voltage] == 0} {
+        error "measure: [llength $voltage] voltage points against [llength $current] current points"
+    }
+    set gains {}
+    foreach v $voltage i $current {
+        if {[llength $v] != 2 || [llength $i] != 2} {
+            error "measure: a probe point is not a pair of real and imaginary parts"
+        }
+        lassign $v vr vi
+        lassign $i ir ii
+        set sr [expr {$vr - $ir}]
+        set si [expr {$vi - $ii}]
+        set dr [expr {1.0 + $sr}]
+        set di $si
+        set size [expr {$dr * $dr + $di * $di}]
+        if {$size == 0.0} {
+            error "measure: the loop gain is infinite at one frequency"
+        }
+        lappend gains [list [expr {-($sr * $dr + $si * $di) / $size}] [expr {-($si * $dr - $sr * $di) / $size}]]
+    }
+    return $gains
+}
+
+# Judge a loop gain and read its phase margin
+# The first point must lie at the low frequency where the loop's sign is
+# judged. A loop whose gain there is not positive, or not above least_db,
+# is refused, and so is a loop that never crosses unity; a refused loop
+# gets a margin of 0. The margin is the lowest over every unity crossing,
+# and the crossover is the first crossing.
+proc ::measure::margin {frequencies gains {low 1e3} {least_db 20.0}} {
+    variable pi
+    if {[llength $frequencies] != [llength $gains] || [llength $gains] < 2} {
+        error "measure: [llength $frequencies] frequencies against [llength $gains] gains"
+    }
+    if {abs([lindex $frequencies 0] / $low - 1.0) > 1e-3} {
+        error "measure: the sweep starts at [lindex $frequencies 0] Hz, not $low Hz"
+    }
+
+    # Unwrap the phase from the first point
+    set magnitudes {}
+    set phases {}
+    set previous {}
+    foreach gain $gains {
+        lassign $gain re im
+        set size [expr {hypot($re, $im)}]
+        if {$size == 0.0} {
+            error "measure: the loop gain is zero at one frequency"
+        }
+        lappend magnitudes [expr {20.0 * log10($size)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    set low_db [lindex $magnitudes 0]
+    set low_re [lindex $gains 0 0]
+    set result [dict create low_db $low_db crossover_hz 0.0 pm_deg 0.0 refused ""]
+
+    # Refuse a loop of the wrong sign or too little gain
+    if {$low_re <= 0.0} {
+        dict set result refused [format "its gain at %g Hz is not positive (phase %.1f deg)" $low [lindex $phases 0]]
+        return $result
+    }
+    if {$low_db <= $least_db} {
+        dict set result refused [format "its gain at %g Hz is %.1f dB, not above %.0f dB" $low $low_db $least_db]
+        return $result
+    }
+
+    # Find every unity crossing
+    set margins {}
+    for {set k 0} {$k < [llength $gains] - 1} {incr k} {
+        set a [lindex $magnitudes $k]
+        set b [lindex $magnitudes $k+1]
+        if {($a >= 0.0) == ($b >= 0.0)} {
+            continue
+        }
+        set share [expr {$a / ($a - $b)}]
+        set f0 [lindex $frequencies $k]
+        set f1 [lindex $frequencies $k+1]
+        set frequency [expr {$f0 * pow($f1 / $f0, $share)}]
+        set phase [expr {[lindex $phases $k] + $share * ([lindex $phases $k+1] - [lindex $phases $k])}]
+        if {[llength $margins] == 0} {
+            dict set result crossover_hz $frequency
+        }
+        lappend margins [expr {180.0 + $phase}]
+    }
+    if {[llength $margins] == 0} {
+        dict set result refused "it never crosses unity gain"
+        return $result
+    }
+    dict set result pm_deg [tcl::mathfunc::min {*}$margins]
+    dict set result crossings [llength $margins]
+    return $result
+}

@@ -379,6 +379,205 @@ check glitches_garbled {
     must_fail {measure::glitches [measure::read_table [file join $cases table_garbled.txt]] {a} ph2 0.9} {no number|fields}
 }
 
+# Complex helpers for the loop-gain cases
+proc cx {re im} {
+    return [list [expr {double($re)}] [expr {double($im)}]]
+}
+
+proc cx_div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
+}
+
+proc cx_near {a b tolerance what} {
+    lassign $a ar ai
+    lassign $b br bi
+    if {hypot($ar - $br, $ai - $bi) > $tolerance * hypot($br, $bi)} {
+        return "$what = $a, expected $b"
+    }
+    return ""
+}
+
+# Make a sweep of 40 points a decade from 1 kHz to 10 GHz
+proc sweep {} {
+    set frequencies {}
+    for {set k 0} {$k <= 280} {incr k} {
+        lappend frequencies [expr {1e3 * pow(10.0, $k / 40.0)}]
+    }
+    return $frequencies
+}
+
+# Make a loop gain of two real poles
+# T = scale / ((1 + j f / first) (1 + j f / second))
+proc two_poles {frequencies scale first second} {
+    set gains {}
+    foreach frequency $frequencies {
+        set a [expr {$frequency / $first}]
+        set b [expr {$frequency / $second}]
+        lappend gains [cx_div [cx $scale 0] [cx [expr {1.0 - $a * $b}] [expr {$a + $b}]]]
+    }
+    return $gains
+}
+
+# Make a loop gain from magnitudes in dB and phases in degrees
+proc polar {magnitudes phases} {
+    global pi
+    lmap db $magnitudes degrees $phases {
+        set size [expr {pow(10.0, $db / 20.0)}]
+        cx [expr {$size * cos($degrees * $pi / 180.0)}] [expr {$size * sin($degrees * $pi / 180.0)}]
+    }
+}
+
+# A unilateral probe returns the loop gain
+# With no current into the gate side, v = -T / (1 + T) and i = 0.
+check tian_unilateral {
+    set gains [two_poles {1e3 1e6 1e8} 1000.0 1e5 1e8]
+    set voltage [lmap gain $gains {
+        lassign $gain re im
+        set ratio [cx_div [cx [expr {-$re}] [expr {-$im}]] [cx [expr {1.0 + $re}] $im]]
+    }]
+    set current [lrepeat 3 [cx 0 0]]
+    foreach got [measure::tian $voltage $current] want $gains frequency {1e3 1e6 1e8} {
+        set message [cx_near $got $want 1e-9 "T at $frequency Hz"]
+        if {$message ne ""} {
+            return $message
+        }
+    }
+    return ""
+}
+
+# A bilateral probe returns the return ratio
+# A transconductance G from the gate node g into node n, with admittances Yg
+# and Yn to ground, has the return ratio G / (Yg + Yn). The voltage run reads
+# v(n) = -(G + Yg) / D and the current run i = -Yg / D, with D = Yn + G + Yg.
+check tian_bilateral {
+    set conductance 2e-3
+    foreach frequency {1e3 1e7 1e9} {
+        set omega [expr {2.0 * $pi * $frequency}]
+        set gate [cx 0 [expr {$omega * 1e-12}]]
+        set node [cx 1e-6 [expr {$omega * 2e-12}]]
+        set total [cx [expr {[lindex $node 0] + $conductance}] [expr {[lindex $gate 1] + [lindex $node 1]}]]
+        set voltage [cx_div [cx [expr {-$conductance}] [expr {-[lindex $gate 1]}]] $total]
+        set current [cx_div [cx 0 [expr {-[lindex $gate 1]}]] $total]
+        set want [cx_div [cx $conductance 0] [cx [lindex $node 0] [expr {[lindex $gate 1] + [lindex $node 1]}]]]
+        set got [lindex [measure::tian [list $voltage] [list $current]] 0]
+        set message [cx_near $got $want 1e-9 "T at $frequency Hz"]
+        if {$message ne ""} {
+            return $message
+        }
+    }
+    return ""
+}
+
+# Unequal probe runs fail
+check tian_lengths {
+    must_fail {measure::tian [list [cx 0 0] [cx 0 0]] [list [cx 0 0]]} {current points}
+}
+
+# Margin of two real poles
+# The crossover is found here by bisection on the closed form.
+check margin_two_poles {
+    set frequencies [sweep]
+    set result [measure::margin $frequencies [two_poles $frequencies 1000.0 1e5 1e8]]
+    set low 1e6
+    set high 1e9
+    for {set k 0} {$k < 100} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        set size [expr {1000.0 / sqrt((1.0 + ($middle / 1e5) ** 2) * (1.0 + ($middle / 1e8) ** 2))}]
+        if {$size > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set margin [expr {180.0 - (atan($low / 1e5) + atan($low / 1e8)) * 180.0 / $pi}]
+    foreach message [list \
+            [near [dict get $result pm_deg] $margin 0.2 pm_deg] \
+            [near [expr {[dict get $result crossover_hz] / $low}] 1.0 0.01 "crossover share"] \
+            [near [dict get $result low_db] 60.0 0.01 low_db]] {
+        if {$message ne ""} {
+            return $message
+        }
+    }
+    if {[dict get $result refused] ne ""} {
+        return "refused: [dict get $result refused]"
+    }
+    return ""
+}
+
+# An inverted loop is refused
+check margin_inverted {
+    set frequencies [sweep]
+    set gains [lmap gain [two_poles $frequencies 1000.0 1e5 1e8] {
+        lassign $gain re im
+        cx [expr {-$re}] [expr {-$im}]
+    }]
+    set result [measure::margin $frequencies $gains]
+    if {![regexp {not positive} [dict get $result refused]] || [dict get $result pm_deg] != 0.0} {
+        return "not refused: $result"
+    }
+    return ""
+}
+
+# A loop of 15 dB is refused, and one of 25 dB is not
+check margin_low_gain {
+    set frequencies [sweep]
+    set weak [measure::margin $frequencies [two_poles $frequencies 5.62 1e5 1e8]]
+    set strong [measure::margin $frequencies [two_poles $frequencies 17.8 1e5 1e8]]
+    if {![regexp {not above 20 dB} [dict get $weak refused]] || [dict get $weak pm_deg] != 0.0} {
+        return "15 dB not refused: $weak"
+    }
+    if {[dict get $strong refused] ne "" || [dict get $strong pm_deg] <= 0.0} {
+        return "25 dB refused: $strong"
+    }
+    return ""
+}
+
+# A loop that never crosses unity is refused
+check margin_no_crossing {
+    set frequencies [sweep]
+    set result [measure::margin $frequencies [lrepeat [llength $frequencies] [cx 1000 0]]]
+    if {![regexp {never crosses} [dict get $result refused]] || [dict get $result pm_deg] != 0.0} {
+        return "not refused: $result"
+    }
+    return ""
+}
+
+# The worst of three crossings, in both orders
+# Magnitudes of 40, -10, 10 and -10 dB give crossings at shares 0.8, 0.5 and
+# 0.5 of their steps. Phases of 0, -100, -100 and -150 degrees give margins
+# of 100, 80 and 55 degrees there, and 0, -150, -150 and -100 give 60, 30
+# and 55.
+check margin_worst_crossing {
+    set frequencies {1e3 1e4 1e5 1e6 1e7 1e8}
+    set magnitudes {40 -10 10 -10 -20 -30}
+    foreach phases {{0 -100 -100 -150 -150 -150} {0 -150 -150 -100 -100 -100}} want {55.0 30.0} {
+        set result [measure::margin $frequencies [polar $magnitudes $phases]]
+        set message [near [dict get $result pm_deg] $want 1e-6 "pm_deg for $phases"]
+        if {$message ne ""} {
+            return $message
+        }
+        set message [near [dict get $result crossover_hz] [expr {1e3 * pow(10.0, 0.8)}] 1e-3 crossover_hz]
+        if {$message ne ""} {
+            return $message
+        }
+    }
+    return ""
+}
+
+# A sweep that starts away from 1 kHz fails
+check margin_start {
+    set frequencies [lmap frequency [sweep] {expr {$frequency / 100.0}}]
+    must_fail {measure::margin $frequencies [two_poles $frequencies 1000.0 1e5 1e8]} {sweep starts}
+}
+
+# Unequal sweeps fail
+check margin_lengths {
+    must_fail {measure::margin {1e3 1e4} [list [cx 1 0]]} {frequencies against}
+}
+
 if {[llength $missed] > 0} {
     puts "listed misses: [join $missed {, }]"
 }

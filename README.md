@@ -72,9 +72,11 @@ make test
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at every
-corner and sample that its rows ask for. The times are wall-clock seconds of
-one run in the CI run of commit 33e17de, with eight runs sharing the 8 cores.
-The modulator's CPU time per clock is its own figure, cpu_s_per_clock.
+corner and sample that its rows ask for, except the loop-gain bench, which is
+a Tcl command (see below). The times are wall-clock seconds of one run in the
+CI run of commit 33e17de, with eight runs sharing the 8 cores, except where a
+row says otherwise. The modulator's CPU time per clock is its own figure,
+cpu_s_per_clock.
 
 | Bench | Figures | Runs | Seconds a run | Minutes allowed |
 |---|---|---|---|---|
@@ -82,8 +84,8 @@ The modulator's CPU time per clock is its own figure, cpu_s_per_clock.
 | testmode | f_code_mhz, code, valid, code_glitches | 3 | 1,685 (1,700 at most) | 60 |
 | ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 60 | 297 (370 at most) | 15 |
 | quantizer | threshold_error_lsb, thr_k_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 49 (64 at most) | 10 |
-| stability | pm_int{1,2}_{dm,cm}_deg, each phase setup, tau_int1_ns, tau_int2_ns, a0_db | 6 | 31 (35 at most) | 5 |
-| startup | settle_us, idd_ma | 6 | 404 (487 at most) | 15 |
+| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | not yet run in CI; 28 to 70 with two runs at a time | 5 |
+| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 404 (487 at most) | 15 |
 | power | power_mw, reference_power_mw, code_glitches | 3 | 422 (436 at most) | 20 |
 | switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 25 (32 at most) | 5 |
 | logic | mismatches | 1 | under 1 | 5 |
@@ -93,6 +95,43 @@ The sign-off took 6,266 s (104 minutes) on 8 cores, and the whole CI run
 limit of 120. The test-mode runs start last, after the start-up runs, and set
 the end. Lowering the modulator's CPU time a clock and shortening the ring
 bench are still to come.
+
+### Loop-gain bench
+
+`benches/stability.tcl` is given the resonator's netlist by signoff, the
+schematic with its ota and cmfb subcircuits or the flat extraction of the
+drawn core, and opens the loops in that netlist. It flattens the schematic
+(inner nets of an instance x1 become x1_n, as in Magic's extraction), moves
+every MOSFET gate on vg1p, vg1n, vg2p and vg2n (differential loops) and on
+cmc1 and cmc2 (common-mode loops) to a net of its own, and closes each loop
+through the probe sources of Tian et al., "Striving for small-signal
+stability" (2001). Inductors of 1 GH from o to vg close the integrators for
+the operating point only, and a servo sets cmc to the output common mode
+less vcm plus vbn, because the sense capacitors have no DC path. Every inner
+net has 1 TOhm to vcm, so that plates left floating by a held phase have an
+operating point.
+
+The resonator is simulated twice, with the phase lines held at the levels of
+phase 1 and of phase 2, with the sampler and a mid-scale DAC on vg1, the
+quantizer cell (held in reset) on o2, and the bias and refs cells. Each loop
+is judged at 1 kHz before its margin is read. A loop whose gain there is not
+positive, or not above 20 dB, or that never crosses unity gain, is refused
+and prints a margin of 0. The margin of a loop is the lowest over its unity
+crossings, and each row takes the lower of the two phase setups. The
+open-loop gain a0 comes from its own fixture of the ota and cmfb cells; the
+extracted core has no ota subcircuit, so there the schematic cells are used.
+
+### Start-up bench
+
+The start-up bench takes the bias current at the operating point of the same
+deck, with the supply at its final value and the bias led to its running
+state by node sets, before it ramps the supply. At the end of the record the
+bias current must lie within 20 % of that value and both integrators' output
+common modes within 100 mV of vcm, or settle_us is not printed. The project
+rows startup_bias and startup_common_mode hold the two errors at every
+corner at -40 C and 125 C. The planted fault
+`tests/faults/bias_no_startup.patch` deletes the bias cell's start-up device
+and is caught by startup_bias.
 
 ### Simulation settings
 
