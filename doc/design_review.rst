@@ -239,8 +239,8 @@ in the last column, listed with their results in the README's table of results.
      - Raise the gain, or carry the measured gain into the model and show the
        cost.
      - Open. The gain at swing reaches 69.7 to 70.0 dB at -40 C at every
-       corner but falls to 48.6 to 58.2 dB at 125 C, where the supply leaves
-       the PMOS cascodes too little headroom. The shortfall stands in
+       corner but falls to 48.6 to 58.2 dB at 125 C. Which device leaves
+       saturation there is not yet traced. The shortfall stands in
        signoff/pending as ota_gain with its estimated cost on the ring.
    * - CR11
      - INT2 settles in 4.65 to 5.1 ns at ss_cold against 4.5 ns, before its
