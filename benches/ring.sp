@@ -1,30 +1,70 @@
-Laoring test-mode ring
-.include "../cells/laoring.spice"
+Laoring test-mode ring on the core
 .include "../cells/resonator.spice"
 .include "../cells/quantizer.spice"
 
-* no input tone; the sampler is muted in test mode anyway
 .param period=83.333333n
-.param emf_peak=0
-.param f_tone=3meg
-.include "board.inc"
 
-* test sequence, 2 ns after the clock edges as the logic drives it
-vtest test_en_source 0 pwl(0 0 {period+2n} 0 {period+2.2n} {vdd})
-vreset int_rst_source 0 pwl(0 0 {period+2n} 0 {period+2.2n} {vdd} {9*period+2n} {vdd} {9*period+2.2n} 0)
+* core in test mode
+* The sampler stays, muted, because its top plates still switch onto vg1 in
+* phase 1 and load INT1 as they do in the whole circuit.
+.subckt ring_core vdd vss refp refn clk test_on reset_on kick_on q8 q7 q6 q5 q4 q3 q2 q1
+xrefs vdd vss refp refn vcm refs
+xbias vdd vss vbn vbp vbcn vbcp bias
+xphases vdd vss clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phases
+xsampler vdd vss vcm vcm vg1p vg1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb test_on sampler
+xresonator vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb reset_on vbn vbp vbcn vbcp resonator
+xquantizer vdd vss o2p o2n refp refn ph1 q8 q7 q6 q5 q4 q3 q2 q1 quantizer
+xdac vdd vss q8 q7 q6 q5 q4 q3 q2 q1 test_on kick_on refp refn vcm vg1p vg1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dac
+cwvg1p vg1p vss 10f $ estimated wire, sampler and DAC to INT1
+cwvg1n vg1n vss 10f $ estimated wire, sampler and DAC to INT1
+cwo2p o2p vss 15f $ estimated wire, INT2 to the quantizer
+cwo2n o2n vss 15f $ estimated wire, INT2 to the quantizer
+.ends ring_core
+
+* supply
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* references through 50 Ohm
+vrefp refp_source 0 1.3
+vrefn refn_source 0 0.5
+rrefp refp_source refp 50
+rrefn refn_source refn 50
+
+* clock with 0.2 ns edges through 100 Ohm
+vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
+rclock clock_source clk 100
+
+* test sequence, 2 ns after the clock edges as the logic's buffers drive it
+vtest test_source 0 pwl(0 0 {period+2n} 0 {period+2.2n} {vdd})
+vreset reset_source 0 pwl(0 0 {period+2n} 0 {period+2.2n} {vdd} {9*period+2n} {vdd} {9*period+2.2n} 0)
 vkick kick_source 0 pwl(0 0 {9*period+2n} 0 {9*period+2.2n} {vdd} {10*period+2n} {vdd} {10*period+2.2n} 0)
-rtest test_en_source test_en 100
-rreset int_rst_source int_rst 100
-rkick kick_source kick 100
+rtest test_source test_on 100
+rreset reset_source reset_on 100
+rkick kick_source kick_on 100
+ctest test_on vss 10f $ estimated wire
+creset reset_on vss 10f $ estimated wire
+ckick kick_on vss 10f $ estimated wire
 
-xdut vdd vss inp inn refp refn clk test_en int_rst kick q8 q7 q6 q5 q4 q3 q2 q1 laoring
+xdut vdd vss refp refn clk test_on reset_on kick_on q8 q7 q6 q5 q4 q3 q2 q1 ring_core
+
+* output loads, the logic's inputs and wire
+cq1 q1 vss 10f
+cq2 q2 vss 10f
+cq3 q3 vss 10f
+cq4 q4 vss 10f
+cq5 q5 vss 10f
+cq6 q6 vss 10f
+cq7 q7 vss 10f
+cq8 q8 vss 10f
 
 * Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
 * the step before it, and with longer steps the hold latches flipped there.
+* The run ends at the fit's fortieth strobe.
 .options klu trtol=20
 .save v(xdut.o2p) v(xdut.o2n)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
-.tran {period/4} {53*period} 0 0.5n
+.tran {period/4} {51.25*period} 0 0.5n
 
 .control
 run
