@@ -91,8 +91,10 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - The comparator offset is held to sigma of at most 9 mV.
      - ``quantizer`` prints offset_sigma_mv, an estimate from the eight
-       comparators of one sample (at most 7.5 mV in 120 samples); row
-       threshold_error with 40 samples a corner (0.07 LSB worst).
+       comparators of one sample (at most 7.5 mV in 120 samples on the
+       former 4 mV levels, now coarse on 20 mV levels); row
+       threshold_error with 40 samples a corner (0.07 LSB worst with o2 at
+       the ladder's midpoint, see CR8 for the loop's common modes).
    * - R9
      - Noise sampled on C2 reaches the output with a power gain of 8, which
        the noise budget left out.
@@ -193,7 +195,9 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - Measure each threshold at the loop's common-mode extremes on rising and
        falling staircases.
-     - Open.
+     - The quantizer bench does so. Nominal runs read 0.10 (tt), 0.35
+       (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold.
+       The comparator is unchanged and still open.
    * - CR9
      - Slow-hot and fast-cold crossings are never simulated.
      - medium
@@ -219,13 +223,24 @@ in the last column, listed with their results in the README's table of results.
      - Measure every bench's CPU time at the corrected settings and remove
        devices that do no work.
      - Open. The short maximum step of CR1 keeps the trapezoidal method at
-       trtol=20, whose cost the README's bench table gives.
+       trtol=20, whose cost the README's bench table gives. The DAC's four
+       gates a unit were replaced by a phase 2 device in series with each
+       reference switch, which takes the DAC from 262 to 166 MOSFETs. A
+       64-clock modulator run at tt fell from 4.26 to 4.14 s a clock with
+       both runs sharing the machine, and the whole record read 51.9 dB and
+       no code glitch at 4.56 s a clock on a loaded machine. Idle devices
+       cost little: device evaluation takes about 77 % of the CPU time, and
+       167 of the 223 time points a clock come from the 0.5 ns maximum step.
+       The quantizer holds no device without work and is unchanged.
    * - CR13
      - At 5.9 s a clock the planned benches do not fit CI.
      - high
      - A target of 3 s a modulator clock at tt, measured alone, and a shorter
        ring bench.
-     - Open.
+     - Open. The ring bench runs the core in test mode to its fortieth strobe
+       (51.25 clocks), with 670 MOSFETs against 778, and took 26 % less CPU
+       at tt than the former bench run beside it. The modulator clock is still
+       above 3 s.
    * - CR14
      - The first suggested planted faults are caught only by the long SNDR
        rows.

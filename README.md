@@ -34,7 +34,7 @@ model or an extracted layout yet. Rows marked open are in `signoff/pending`.
 | SNDR, every corner (sndr_tran) | >= 44 dB | 50.8 (tt), 47.7 (ss_cold), 51.0 (ff_hot) dB | schematic | met |
 | Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | schematic | met |
 | Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 2.9929 to 3.0008 (tt), 2.9110 to 2.9981 (ss_cold), 2.9865 to 2.9992 (ff_hot) MHz | schematic | open |
-| Quantizer thresholds, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.07 LSB worst at each corner; offset sigma estimate at most 7.5 mV | schematic | met |
+| Quantizer thresholds, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | at the loop's o2 common modes, nominal runs only: 0.10 (tt), 0.35 (ss_cold), 0.20 (ff_hot) LSB | schematic | open |
 | Phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int1_cm, pm_int2_dm, pm_int2_cm) | >= 60 deg | INT1 68.0 to 78.8 (dm), 94.3 to 100.6 (cm); INT2 66.0 to 73.0 (dm), 97.9 to 103.7 (cm) deg | schematic | met |
 | Start-up, -40 C and 125 C (startup) | <= 20 us | 0.90 to 1.99 us | schematic | met |
 | Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.000 (tt, code 0), 2.9925 (ss_cold and ff_hot, code -2) MHz, valid at every corner | schematic | met |
@@ -80,8 +80,8 @@ The modulator's CPU time per clock is its own figure, cpu_s_per_clock.
 |---|---|---|---|---|
 | modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, cpu_s_per_clock (5.5 to 6.2) | 3 | 3,209 (3,403 at most) | 90 |
 | testmode | f_code_mhz, code, valid, code_glitches | 3 | 1,685 (1,700 at most) | 60 |
-| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 60 | 297 (370 at most) | 15 |
-| quantizer | threshold_error_lsb, thr_k_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 49 (64 at most) | 10 |
+| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 60 | 297 (370 at most), before the cut to the core | 15 |
+| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 49 (64 at most), before the common-mode passes | 10 |
 | stability | pm_int{1,2}_{dm,cm}_deg, each phase setup, tau_int1_ns, tau_int2_ns, a0_db | 6 | 31 (35 at most) | 5 |
 | startup | settle_us, idd_ma | 6 | 404 (487 at most) | 15 |
 | power | power_mw, reference_power_mw, code_glitches | 3 | 422 (436 at most) | 20 |
@@ -91,8 +91,19 @@ The modulator's CPU time per clock is its own figure, cpu_s_per_clock.
 The sign-off took 6,266 s (104 minutes) on 8 cores, and the whole CI run
 105 minutes, which is more than the 100 minutes aimed at and within CI's
 limit of 120. The test-mode runs start last, after the start-up runs, and set
-the end. Lowering the modulator's CPU time a clock and shortening the ring
-bench are still to come.
+the end.
+
+The ring bench simulates the core in test mode: the resonator, phases, DAC,
+bias and references, with the quantizer as INT2's load and the sampler muted.
+The sampler stays because its top plates still switch onto vg1 in phase 1.
+Without it the ring at tt moved by +0.022 %. The run ends at the fit's
+fortieth strobe, 51.25 clocks after the start.
+
+The quantizer bench reads each threshold at the lowest and highest o2 common
+mode that the modulator bench shows at the strobes of the corner, on a rising
+and a falling staircase of eight levels (plus or minus 10, 30, 50 and 90 mV
+about the ideal threshold). That is 242 clocks against the former 138, and
+about 60 s of CPU at tt with other runs sharing the machine.
 
 ### Simulation settings
 
