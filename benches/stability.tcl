@@ -330,24 +330,27 @@ lcm$k cmx$k cmc$k 1g
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vg1p) v(vg2p) v(cmc1) v(cmc2) i(vdp1) i(vdp2) i(vcc1) i(vcc2)"
+save v(vg1p) v(vg1n) v(vg2p) v(vg2n) v(cmc1) v(cmc2) i(vdp1) i(vdn1) i(vdp2) i(vdn2) i(vcc1) i(vcc2)"
     foreach k {1 2} {
+        # Take the differential returns from both sides
+        # A drawn core is not exactly symmetric, so one side alone also
+        # carries the common mode that the differential probes stir up.
         foreach {loop voltages currents node probe} [list \
-                dm "vdp$k vdn$k" "idp$k idn$k" vg${k}p vdp$k \
-                cm "vcc$k" "icc$k" cmc$k vcc$k] {
+                dm "vdp$k vdn$k" "idp$k idn$k" "(v(vg${k}p) - v(vg${k}n)) / 2" "(i(vdp$k) - i(vdn$k)) / 2" \
+                cm "vcc$k" "icc$k" "v(cmc$k)" "i(vcc$k)"] {
             set stem "int${k}_${loop}_phase$phase"
             puts $channel "
 * INT$k $loop, voltage then current
 [join [lmap source $voltages {string cat "alter @$source\[acmag\] = 1"}] "\n"]
 ac dec 40 1k 10g
-let re = real(v($node))
-let im = imag(v($node))
+let re = real($node)
+let im = imag($node)
 wrdata ${stem}_v.txt re im
 [join [lmap source $voltages {string cat "alter @$source\[acmag\] = 0"}] "\n"]
 [join [lmap source $currents {string cat "alter @$source\[acmag\] = 1"}] "\n"]
 ac dec 40 1k 10g
-let re = real(i($probe))
-let im = imag(i($probe))
+let re = real($probe)
+let im = imag($probe)
 wrdata ${stem}_i.txt re im
 [join [lmap source $currents {string cat "alter @$source\[acmag\] = 0"}] "\n"]"
         }

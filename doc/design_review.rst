@@ -173,11 +173,10 @@ in the last column, listed with their results in the README's table of results.
        miss at every corner and temperature except ff_hot at -40 C (and
        pm_int2_cm at tt and -40 C). In the hold setup vg1 follows o1 through
        Cf1, and 20 pF from vg1 to vcm raised INT1's common-mode loop gain at
-       tt and -40 C from 20.0 to 40.9 dB. The OTA's controlled sinks were
-       then shortened to unload the sense capacitors (note on the
-       common-mode loop gain), and the common-mode loops read 24.0 to
-       27.2 dB at 1 kHz with margins of 90.9 to 94.7 degrees at tt, ss_cold
-       and ff_hot, -40 C and 125 C (loop-gain bench, nominal, schematic).
+       tt and -40 C from 20.0 to 40.9 dB. Shorter controlled sinks raised
+       the gain to 24.0 to 27.2 dB but moved the output common mode by up to
+       56 mV, and were taken back (note on the common-mode loop gain). Open:
+       the two rows stand in signoff/pending.
    * - CR4
      - The start-up bench passes a bias that never starts, because it only
        asks when each trace stops moving.

@@ -11,13 +11,22 @@ Cause
   The switched-capacitor sense couples the output common mode onto cmc
   through one 76 fF unit a side, and cmc carries the gates of twelve sink
   units of w=6 um and l=1 um, about 0.4 pF, so only about a third of the
-  output's movement reached the sinks. In the hold setup vg1 follows o1
-  through Cf1 as well, which lowers the gain further. The same low gain left
-  a static common-mode error of 30 to 60 mV at ss_cold.
+  output's movement reaches the sinks. In the hold setup vg1 follows o1
+  through Cf1 as well, which lowers the gain further.
 
-Fix
+Attempt
   The controlled sink units were halved in length and width (w=3 um,
-  l=0.5 um a finger, same W/L and current), which cuts their gate
-  capacitance by four. At ss_cold the common-mode gain at 1 kHz rose from
-  18.4 to 25.3 dB at -40 C and from 16.9 to 24.0 dB at 125 C, with margins of
-  93.2 to 94.1 degrees (loop-gain bench, nominal).
+  l=0.5 um a finger, same W/L), which cuts their gate capacitance by four.
+  The common-mode gain at 1 kHz rose to 24.0 to 27.2 dB with margins of
+  90.9 to 94.7 degrees at tt, ss_cold and ff_hot, -40 C and 125 C. But the
+  shorter sinks no longer carry their share at cmc = vbn, which the
+  reference's l=1 unit sets, so the outputs settled 32 mV (-40 C) and 56 mV
+  (125 C) from vcm at ss_cold, against 21.5 and 0.2 mV before (start-up
+  bench). The quantizer's thresholds move about 2 mV per mV of o2 common
+  mode, so the change was taken back.
+
+Still open
+  A controlled sink of short length needs its own reference, a replica at
+  the same length and current, for the CMFB's vbref port. That adds a bias
+  branch and a port to the resonator and its layout, and is not done yet.
+  pm_int1_cm and pm_int2_cm stand in signoff/pending meanwhile.
