@@ -21,9 +21,10 @@ Attempt
   90.9 to 94.7 degrees at tt, ss_cold and ff_hot, -40 C and 125 C. But the
   shorter sinks no longer carry their share at cmc = vbn, which the
   reference's l=1 unit sets, so the outputs settled 32 mV (-40 C) and 56 mV
-  (125 C) from vcm at ss_cold, against 21.5 and 0.2 mV before (start-up
-  bench). The quantizer's thresholds move about 2 mV per mV of o2 common
-  mode, so the change was taken back.
+  (125 C) from vcm at ss_cold, against 16.6 and 3.6 mV with the l=1 sinks
+  and the same bias cell (start-up bench, nominal). The quantizer's
+  thresholds move about 2 mV per mV of o2 common mode, so the change was
+  taken back.
 
 Still open
   A controlled sink of short length needs its own reference, a replica at
