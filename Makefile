@@ -4,7 +4,7 @@ RTL := rtl/laoring_testmode.sv
 COSIM := build/cosim/laoring_testmode_cosim.so
 VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
 
-.PHONY: all cosim lint logic-bench test signoff clean
+.PHONY: all cosim lint logic-bench test layout signoff clean
 
 all: lint cosim
 
@@ -27,6 +27,20 @@ logic-bench:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/testbench.vvp $(RTL) tests/laoring_testmode_tb.sv
 	vvp -n build/logic/testbench.vvp
+
+# Draw the resonator core and its picture for the datasheet
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/resonator.gds doc/resonator_layout.png
+
+build/layout/resonator.gds: layout/resonator.tcl cells/resonator.spice cells/ota.spice cells/cmfb.spice
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	grep '^layout:' build/layout/magic.log
+	grep -q '^layout: Magic DRC errors: 0$$' build/layout/magic.log
+
+doc/resonator_layout.png: build/layout/resonator.gds scripts/layout_png.py
+	klayout -zz -rd gds=build/layout/resonator.gds -rd png=$@ -r scripts/layout_png.py
 
 # Run the project's tests
 test:

@@ -4,13 +4,10 @@
 
 * sense capacitors
 xcsp_1 cmc outp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one unit, sets the common-mode feedback factor with the sink gates
-cb_csp_1 outp vss 2f $ estimated m3 bottom plate
 xcsn_1 cmc outn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one unit, sets the common-mode feedback factor with the sink gates
-cb_csn_1 outn vss 2f $ estimated m3 bottom plate
 
 * refresh set a, charged in ph1, across the outputs in ph2
 xcrap_1 topap botap sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one unit, halves the common-mode error each phase
-cb_crap_1 botap vss 2f $ estimated m3 bottom plate
 xsapvcmn botap ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsapvcmp botap ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsaprefn topap ph1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
@@ -20,7 +17,6 @@ xsapoutp botap ph2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29
 xsapcmcn topap ph2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsapcmcp topap ph2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xcran_1 topan botan sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one unit, halves the common-mode error each phase
-cb_cran_1 botan vss 2f $ estimated m3 bottom plate
 xsanvcmn botan ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsanvcmp botan ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsanrefn topan ph1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
@@ -32,7 +28,6 @@ xsancmcp topan ph2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 
 
 * refresh set b, charged in ph2, across the outputs in ph1
 xcrbp_1 topbp botbp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one unit, halves the common-mode error each phase
-cb_crbp_1 botbp vss 2f $ estimated m3 bottom plate
 xsbpvcmn botbp ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsbpvcmp botbp ph2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsbprefn topbp ph2 vbref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
@@ -42,7 +37,6 @@ xsbpoutp botbp ph1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29
 xsbpcmcn topbp ph1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsbpcmcp topbp ph1b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xcrbn_1 topbn botbn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one unit, halves the common-mode error each phase
-cb_crbn_1 botbn vss 2f $ estimated m3 bottom plate
 xsbnvcmn botbn ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsbnvcmp botbn ph2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsbnrefn topbn ph2 vbref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
@@ -51,8 +45,5 @@ xsbnoutn botbn ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 
 xsbnoutp botbn ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsbncmcn topbn ph1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
 xsbncmcp topbn ph1b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 1 ns into one unit at ss_cold
-
-* wires
-cw_cmc cmc vss 3f $ estimated wire
 
 .ends cmfb

@@ -21,11 +21,4 @@ xcasnn outn vbcn sinkn vss sky130_fd_pr__nfet_01v8 w=65 l=1 nf=13 ad=10.15 as=10
 xsinkcn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ 6 of 13 sink units under common-mode control
 xsinkbn sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=7 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 7 of 13 sink units fixed
 
-* wires
-cw_foldp foldp vss 3f $ estimated wire
-cw_foldn foldn vss 3f $ estimated wire
-cw_tail tail vss 3f $ estimated wire
-cw_sinkp sinkp vss 3f $ estimated wire
-cw_sinkn sinkn vss 3f $ estimated wire
-
 .ends ota
