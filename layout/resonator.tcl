@@ -355,7 +355,7 @@ proc draw_ports {ports placed right top} {
         rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] $top
         square via3 $x $y 0.32
         lappend exits [list $port $x $top]
-        set x [expr {$x + 0.8}]
+        set x [expr {$x + 1.6}]
     }
     return $exits
 }
@@ -370,7 +370,7 @@ proc draw_block {name ports devices order} {
     set x [expr {$width + 1.0}]
     foreach port $ports {
         lappend stubs [list $port $x 0 span]
-        set x [expr {$x + 0.8}]
+        set x [expr {$x + 1.6}]
     }
     lassign [draw_bundle $order $exits $stubs [expr {$height + 2.0}]] top placed
     set ports_out [draw_ports $ports $placed $width [expr {$top + 1.0}]]
@@ -380,14 +380,20 @@ proc draw_block {name ports devices order} {
 set blocks [dict create]
 
 # Place a built subcell and map its ports to the parent's nets
-proc draw_instance {name instance mapping x} {
+# A mirrored subcell brings its ports out on its left.
+proc draw_instance {name instance mapping mirror x} {
     global blocks
     lassign [dict get $blocks $name] ports width height
-    place $name $instance $x 0
+    if {$mirror} {
+        place $name $instance [expr {$x + $width}] 0 h
+    } else {
+        place $name $instance $x 0
+    }
     set exits {}
     foreach port $ports {
         lassign $port net px py
-        lappend exits [list [dict get $mapping $net] [expr {$px + $x}] $py]
+        set px [expr {$mirror ? $x + $width - $px : $x + $px}]
+        lappend exits [list [dict get $mapping $net] $px $py]
     }
     return [list [expr {$x + $width + 1.0}] $height $exits]
 }
@@ -408,7 +414,8 @@ set ota_devices {
     {draw_mos xcaspn sky130_fd_pr__pfet_01v8 outn vbcp foldn vdd 143 0.5 26}
     {draw_mos xsrcn sky130_fd_pr__pfet_01v8 foldn vbp vdd vdd 600 1.5 30}
 }
-draw_block ota {vdd vss inp inn outp outn cmc vbn vbp vbcn vbcp} $ota_devices \
+# Keep the input ports away from the outputs, bias lines between them
+draw_block ota {inp inn vss vbn vbp vbcn vbcp cmc vdd outp outn} $ota_devices \
     {vss tail inp inn foldp foldn vss sinkp sinkn outp outn vdd cmc vbn vbp vbcn vbcp vdd}
 
 puts "layout: drawing cmfb"
@@ -469,8 +476,8 @@ proc cmfb_map {outp outn cmc} {
 }
 
 set core_devices [list \
-    [list draw_instance ota xota1 [ota_map vg1n vg1p o1p o1n cmc1]] \
-    [list draw_instance cmfb xcmfb1 [cmfb_map o1p o1n cmc1]] \
+    [list draw_instance ota xota1 [ota_map vg1n vg1p o1p o1n cmc1] 0] \
+    [list draw_instance cmfb xcmfb1 [cmfb_map o1p o1n cmc1] 0] \
     {draw_mos xrstinvn sky130_fd_pr__nfet_01v8 int_rstb int_rst vss vss 0.42 0.15 1} \
     {draw_mos xrstinvp sky130_fd_pr__pfet_01v8 int_rstb int_rst vdd vdd 1 0.15 1} \
     {draw_mos xrst1pn sky130_fd_pr__nfet_01v8_lvt vg1p int_rst o1p vss 2 0.35 1} \
@@ -527,8 +534,8 @@ set core_devices [list \
     {draw_mim xcl2p z2p vss 16 16} \
     {draw_resistor xrz2n o2n z2n 1.41 1} \
     {draw_mim xcl2n z2n vss 16 16} \
-    [list draw_instance cmfb xcmfb2 [cmfb_map o2p o2n cmc2]] \
-    [list draw_instance ota xota2 [ota_map vg2n vg2p o2p o2n cmc2]] \
+    [list draw_instance cmfb xcmfb2 [cmfb_map o2p o2n cmc2] 1] \
+    [list draw_instance ota xota2 [ota_map vg2n vg2p o2p o2n cmc2] 1] \
 ]
 lassign [draw_row $core_devices 4.0] row_width row_height row_exits
 
@@ -599,7 +606,7 @@ for {set c 1} {$c <= $small_columns} {incr c} {
 # The T-structure takes whole columns, alternating p and n outwards,
 # each side's columns placed symmetrically about the centre.
 # Crossing quadrants here would run each side's M strap over the
-# other side's plates, which adds about 0.3 pF between mp and mn.
+# other side's plates, which extracted at about 160 fF from mp to mn.
 set middle_units 0
 foreach cap $middle_p {incr middle_units [lindex $cap 1]}
 set middle_half [expr {($middle_units + 4 * $rows - 1) / (4 * $rows)}]
@@ -701,7 +708,7 @@ set tab 3.0
 set tab_x1 [expr {$m3_x1 + $tab}]
 set pitch_x 12.2
 set pitch_y 7.8
-set strap_top [list [expr {$top_x0 + 0.85}] [expr {$top_x1 - 0.85}]]
+set strap_top [list [expr {$top_x0 + 1.2}] [expr {$top_x1 - 1.2}]]
 set strap_bottom {2.6 3.3 4.0 4.7 5.4 6.1}
 
 set ring_column [expr {$columns + 1}]
