@@ -237,6 +237,7 @@ proc draw_resistor {instance first second w l x} {
 # Place a row of devices left to right, gathering their terminals
 proc draw_row {devices x} {
     set exits {}
+    set gaps {}
     set height 0
     foreach device $devices {
         set kind [lindex $device 0]
@@ -244,9 +245,10 @@ proc draw_row {devices x} {
         lassign $result x tall found
         set height [expr {max($height, $tall)}]
         lappend exits {*}$found
+        lappend gaps [expr {$x + 0.35}]
         set x [expr {$x + 0.8}]
     }
-    return [list $x $height $exits]
+    return [list $x $height $exits [lrange $gaps 0 end-1]]
 }
 
 # Height of a bundle of tracks
@@ -537,7 +539,7 @@ set core_devices [list \
     [list draw_instance cmfb xcmfb2 [cmfb_map o2p o2n cmc2] 1] \
     [list draw_instance ota xota2 [ota_map vg2n vg2p o2p o2n cmc2] 1] \
 ]
-lassign [draw_row $core_devices 4.0] row_width row_height row_exits
+lassign [draw_row $core_devices 4.0] row_width row_height row_exits row_gaps
 
 puts "layout: allocating the capacitor array"
 set rows 8
@@ -581,8 +583,9 @@ proc fill_quadrant {groups rows half} {
     return [list $slots [expr {$column - 1}]]
 }
 
-# The small capacitors sit in crossed quadrants: upper right and lower
-# left hold side p, upper left and lower right side n.
+# The small capacitors of side p fill the right half, side n mirrors them
+# Crossed quadrants ran each top strap over the other side's plates, which
+# coupled o1n to vg1p and o2n to vg2p by about 1.2 fF each.
 lassign [fill_quadrant $groups_p $rows upper] upper_slots small_columns
 lassign [fill_quadrant $groups_p $rows lower] lower_slots lower_columns
 set small_columns [expr {max($small_columns, $lower_columns)}]
@@ -597,8 +600,8 @@ for {set c 1} {$c <= $small_columns} {incr c} {
         }
         if {[dict exists $lower_slots $key]} {
             set unit [dict get $lower_slots $key]
-            dict set grid [list -$c -$r] $unit
-            dict set grid [list $c -$r] [lmap net $unit {other_side $net}]
+            dict set grid [list $c -$r] $unit
+            dict set grid [list -$c -$r] [lmap net $unit {other_side $net}]
         }
     }
 }
@@ -611,51 +614,30 @@ set middle_units 0
 foreach cap $middle_p {incr middle_units [lindex $cap 1]}
 set middle_half [expr {($middle_units + 4 * $rows - 1) / (4 * $rows)}]
 set columns [expr {$small_columns + 2 * $middle_half}]
+
+# Fill Ca from the innermost column and Cc from the outermost
+# Ca and Cc then meet only across Cb's rows or empty slots. Their bottom
+# plates swap charge from o2 straight into vg1, so they must not share rows.
 foreach side {p n} {
-    set pairs {}
-    for {set r 1} {$r <= $rows} {incr r} {
-        for {set k 0} {$k < $middle_half} {incr k} {
-            set c [expr {$small_columns + 1 + 2 * $k + ($side eq "n")}]
-            lappend pairs [list [list $c $r] [list -$c -$r]] [list [list $c -$r] [list -$c $r]]
+    set slots {}
+    for {set k 0} {$k < $middle_half} {incr k} {
+        set c [expr {$small_columns + 1 + 2 * $k + ($side eq "n")}]
+        for {set r 1} {$r <= $rows} {incr r} {
+            lappend slots [list $c $r] [list -$c -$r] [list $c -$r] [list -$c $r]
         }
     }
-    set left [dict create]
-    set total [dict create]
-    foreach cap $middle_p {
-        dict set left [lindex $cap 0] [lindex $cap 1]
-        dict set total [lindex $cap 0] [lindex $cap 1]
-    }
-    # Odd counts leave one unit each: the two smallest share the innermost
-    # pair and the largest takes the first free slot after the pairs.
-    set singles {}
-    foreach cap [lsort -integer -index 1 $middle_p] {
-        if {[lindex $cap 1] % 2} {lappend singles $cap}
-    }
-    set reserved [expr {[llength $singles] / 2}]
-    set index $reserved
-    while {$index < [llength $pairs]} {
-        set best ""
-        set share -1.0
-        foreach cap $middle_p {
-            set name [lindex $cap 0]
-            if {[dict get $left $name] < 2} continue
-            set fraction [expr {[dict get $left $name] / double([dict get $total $name])}]
-            if {$fraction > $share} {
-                set best $cap
-                set share $fraction
-            }
-        }
-        if {$best eq ""} break
-        lassign $best name count bottom
-        foreach slot [lindex $pairs $index] {
-            dict set grid $slot [list mp $bottom $name]
-        }
-        dict incr left $name -2
-        incr index
-    }
-    set slots [concat {*}[lrange $pairs 0 [expr {$reserved - 1}]] [lindex $pairs $index]]
-    foreach cap $singles slot [lrange $slots 0 [expr {[llength $singles] - 1}]] {
+    if {$middle_units > [llength $slots]} {error "the T-structure needs $middle_units units, [llength $slots] fit"}
+    lassign $middle_p first middle last
+    set order {}
+    foreach cap [list $first $middle] {
         lassign $cap name count bottom
+        for {set k 0} {$k < $count} {incr k} {lappend order [list mp $bottom $name]}
+    }
+    foreach slot [lrange $slots 0 [expr {[llength $order] - 1}]] unit $order {
+        dict set grid $slot $unit
+    }
+    lassign $last name count bottom
+    foreach slot [lrange $slots end-[expr {$count - 1}] end] {
         dict set grid $slot [list mp $bottom $name]
     }
     if {$side eq "n"} {
@@ -703,13 +685,16 @@ foreach item [dict get $unit_rects metal4] {
 lassign [extent $plate_rects] top_x0 top_y0 top_x1 top_y1
 lassign [extent $pad_rects] pad_x0 pad_y0 pad_x1 pad_y1
 
-# Widen each bottom plate to the right, where via2 may sit clear of the MIM
-set tab 3.0
-set tab_x1 [expr {$m3_x1 + $tab}]
-set pitch_x 12.2
+set pitch_x 13.6
 set pitch_y 7.8
 set strap_top [list [expr {$top_x0 + 1.2}] [expr {$top_x1 - 1.2}]]
-set strap_bottom {2.6 3.3 4.0 4.7 5.4 6.1}
+
+# Bottom plates leave sideways into a channel beside their column
+# Each net's metal2 strap there runs between vss shields. A strap under
+# the plates extracted at about 0.8 fF to each plate it passed.
+set channel_x [expr {$m3_x1 + 0.71}]
+set channel_pitch 0.7
+set channel_order {o1p o1n b2p b2n o2p o2n bap ban vcm bcp bcn}
 
 set ring_column [expr {$columns + 1}]
 set ring_row [expr {$rows + 1}]
@@ -719,10 +704,10 @@ set order {
     vss vdd int_rst int_rstb ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd
     vbn vbp vbcn vbcp cmc1 cmc2 vss
     d1p d1n z2p z2n vcm vss
-    o1p o1n b2p b2n vss
-    o2p o2n bap ban bcp bcn vss
+    o1p vss o1n vss b2p vss b2n vss
+    o2p vss o2n vss bap vss ban vss bcp vss bcn vss
     vg1p vss vg1n vss
-    t2p t2n vss
+    t2p vss t2n vss
     vg2p vss vg2n vss
     mp vss mn vss
 }
@@ -758,12 +743,17 @@ for {set c -$ring_column} {$c <= $ring_column} {incr c} {
         if {$r == 0} continue
         set x [column_x $c]
         set y [row_y $r]
+        set inside [expr {abs($c) < $ring_column && abs($r) < $ring_row}]
+        if {$inside && ![dict exists $grid [list $c $r]]} continue
         place $unit_cell xunit_$index $x $y [expr {$c > 0 ? 0 : "h"}]
         incr index
-        rect metal3 [local_x $c $m3_x1] [expr {$y + $m3_y0}] [local_x $c $tab_x1] [expr {$y + $m3_y1}]
         if {![dict exists $grid [list $c $r]]} {
             rect metal4 [local_x $c $top_x1] [expr {$y + $top_y0}] [local_x $c $pad_x1] [expr {$y + $top_y1}]
-            dict set dummies [list $c $r] 1
+            if {abs($c) == $ring_column || abs($r) == $ring_row} {
+                dict set dummies [list $c $r] 1
+            } else {
+                dict lappend straps [list $c bottom vss] $r
+            }
             continue
         }
         lassign [dict get $grid [list $c $r]] top bottom
@@ -780,16 +770,16 @@ dict for {key value} $dummies {
     set up [expr {$r + 1 == 0 ? 1 : $r + 1}]
     if {[dict exists $dummies [list $c $up]]} {
         set above [row_y $up]
-        rect metal3 [local_x $c $m3_x0] [expr {$y + $m3_y1}] [local_x $c $tab_x1] [expr {$above + $m3_y0}]
+        rect metal3 [local_x $c $m3_x0] [expr {$y + $m3_y1}] [local_x $c $m3_x1] [expr {$above + $m3_y0}]
         rect metal4 [local_x $c $top_x0] [expr {$y + $top_y1}] [local_x $c $top_x1] [expr {$above + $top_y0}]
     }
     set next [expr {$c + 1 == 0 ? 1 : $c + 1}]
     if {[dict exists $dummies [list $next $r]]} {
         if {$c > 0} {
-            rect metal3 [local_x $c $tab_x1] [expr {$y + $m3_y0}] [local_x $next $m3_x0] [expr {$y + $m3_y1}]
+            rect metal3 [local_x $c $m3_x1] [expr {$y + $m3_y0}] [local_x $next $m3_x0] [expr {$y + $m3_y1}]
             rect metal4 [local_x $c $pad_x1] [expr {$y + $top_y0}] [local_x $next $top_x0] [expr {$y + $top_y1}]
         } elseif {$next < 0} {
-            rect metal3 [local_x $c $m3_x0] [expr {$y + $m3_y0}] [local_x $next $tab_x1] [expr {$y + $m3_y1}]
+            rect metal3 [local_x $c $m3_x0] [expr {$y + $m3_y0}] [local_x $next $m3_x1] [expr {$y + $m3_y1}]
             rect metal4 [local_x $c $top_x0] [expr {$y + $top_y0}] [local_x $next $pad_x1] [expr {$y + $top_y1}]
         } else {
             rect metal3 [local_x $c $m3_x0] [expr {$y + $m3_y0}] [local_x $next $m3_x0] [expr {$y + $m3_y1}]
@@ -805,39 +795,67 @@ dict for {key value} $dummies {
 set via_lift [expr {$top_y1 + 0.1 + 0.59}]
 set exit_y [expr {$array_bottom - 4.0}]
 set array_exits {}
-set slots_used [dict create]
 foreach key [lsort [dict keys $straps]] {
     lassign $key c plate net
+    if {$plate ne "top"} continue
     set rows_of [dict get $straps $key]
     set highest [tcl::mathfunc::max {*}$rows_of]
-    if {$plate eq "top"} {
-        set slot [expr {$highest > 0 ? 0 : 1}]
-        set x [local_x $c [lindex $strap_top $slot]]
-        set step [expr {$exit_y + 2.0}]
-        rect metal5 [expr {$x - 0.8}] [expr {$step - 0.8}] [expr {$x + 0.8}] [expr {[row_y $highest] + $via_lift + 0.8}]
-        foreach r $rows_of {
-            set y [expr {[row_y $r] + $via_lift}]
-            rect metal4 [expr {$x - 0.6}] [expr {[row_y $r] + $top_y1 - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-            square via4 $x $y 1.18
-        }
-        square metal4 $x $step 1.4
-        square via4 $x $step 1.18
-        rect metal4 [expr {$x - 0.22}] $exit_y [expr {$x + 0.22}] $step
-        stack $x $exit_y 2 4
-        square via2 $x $exit_y 0.32
-    } else {
-        set taken [expr {[dict exists $slots_used $c] ? [dict get $slots_used $c] : 0}]
-        dict set slots_used $c [expr {$taken + 1}]
-        if {$taken >= [llength $strap_bottom]} {error "column $c needs more than [llength $strap_bottom] bottom straps"}
-        set x [local_x $c [lindex $strap_bottom $taken]]
-        rect metal2 [expr {$x - 0.21}] $exit_y [expr {$x + 0.21}] [expr {[row_y $highest] + 0.21}]
-        foreach r $rows_of {square via2 $x [row_y $r] 0.32}
+    set slot [expr {$highest > 0 ? 0 : 1}]
+    set x [local_x $c [lindex $strap_top $slot]]
+    set step [expr {$exit_y + 2.0}]
+    rect metal5 [expr {$x - 0.8}] [expr {$step - 0.8}] [expr {$x + 0.8}] [expr {[row_y $highest] + $via_lift + 0.8}]
+    foreach r $rows_of {
+        set y [expr {[row_y $r] + $via_lift}]
+        rect metal4 [expr {$x - 0.6}] [expr {[row_y $r] + $top_y1 - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+        square via4 $x $y 1.18
     }
+    square metal4 $x $step 1.4
+    square via4 $x $step 1.18
+    rect metal4 [expr {$x - 0.22}] $exit_y [expr {$x + 0.22}] $step
+    stack $x $exit_y 2 4
+    square via2 $x $exit_y 0.32
     lappend array_exits [list $net $x $exit_y metal2]
 }
 
+# Lay each column's channel, a shield first and after every net
+# Empty slots inside the array tie to the first shield.
+set channels [dict create]
+dict for {key rows_of} $straps {
+    lassign $key c plate net
+    if {$plate eq "bottom"} {dict lappend channels $c $net}
+}
+set shield_top [expr {[row_y $rows] + 0.21}]
+dict for {c nets} $channels {
+    set lanes [list vss]
+    foreach net $channel_order {
+        if {$net in $nets} {lappend lanes $net vss}
+    }
+    foreach net $nets {
+        if {$net ni $lanes} {error "net $net has no lane in column $c"}
+    }
+    set lane 0
+    foreach net $lanes {
+        set x [local_x $c [expr {$channel_x + $lane * $channel_pitch}]]
+        set key [list $c bottom $net]
+        set rows_of {}
+        if {$net ne "vss" || $lane == 0} {
+            if {[dict exists $straps $key]} {set rows_of [dict get $straps $key]}
+        }
+        set top $shield_top
+        if {$net ne "vss"} {set top [expr {[row_y [tcl::mathfunc::max {*}$rows_of]] + 0.21}]}
+        rect metal2 [expr {$x - 0.21}] $exit_y [expr {$x + 0.21}] $top
+        foreach r $rows_of {
+            set y [row_y $r]
+            rect metal3 [local_x $c $m3_x1] [expr {$y - 0.3}] [expr {$x + ($c > 0 ? 0.28 : -0.28)}] [expr {$y + 0.3}]
+            square via2 $x $y 0.32
+        }
+        lappend array_exits [list $net $x $exit_y metal2]
+        incr lane
+    }
+}
+
 # Tie the dummy ring to vss from its lower left corner
-set corner_x [local_x -$ring_column [lindex $strap_bottom 0]]
+set corner_x [local_x -$ring_column 2.6]
 set corner_y [row_y -$ring_row]
 rect metal2 [expr {$corner_x - 0.21}] $exit_y [expr {$corner_x + 0.21}] [expr {$corner_y + 0.21}]
 square via2 $corner_x $corner_y 0.32
@@ -845,6 +863,30 @@ lappend array_exits [list vss $corner_x $exit_y metal2]
 
 puts "layout: routing the core"
 lassign [draw_bundle $order $row_exits $array_exits $bundle_bottom] bundle_top placed span
+
+# Shield each pair of neighbouring risers of unrelated nets
+# Two bare risers side by side from the switch row coupled about 4 fF,
+# which across Cf1 or Cf2 moves the ring by about 0.4 %.
+set quiet {vss vdd vcm vbn vbp vbcn vbcp}
+set risers [lsort -real -index 1 $row_exits]
+set shield_y [tcl::mathfunc::min {*}[dict get $placed vss]]
+set shields 0
+foreach x $row_gaps {
+    set left ""
+    set right ""
+    foreach riser $risers {
+        if {[lindex $riser 1] < $x} {set left $riser} elseif {$right eq ""} {set right $riser}
+    }
+    lassign $left net_a x_a y_a
+    lassign $right net_b x_b y_b
+    if {$net_a eq $net_b || $net_a in $quiet || $net_b in $quiet} continue
+    set top [expr {min([tcl::mathfunc::min {*}[dict get $placed $net_a]], \
+        [tcl::mathfunc::min {*}[dict get $placed $net_b]])}]
+    rect metal4 [expr {$x - 0.22}] [expr {min($y_a, $y_b)}] [expr {$x + 0.22}] $top
+    square via3 $x $shield_y 0.32
+    incr shields
+}
+puts "layout: $shields riser shields"
 
 # Label ports and probed nets on their tracks
 set ports {vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst vbn vbp vbcn vbcp}
