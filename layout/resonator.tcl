@@ -381,6 +381,27 @@ proc draw_block {name ports devices order} {
 }
 set blocks [dict create]
 
+# Place a built subcell upside down above the bundle, its ports facing down
+# The ports drop on metal2, clear of the risers coming up from the row.
+proc draw_flipped {name instance mapping mirror x y} {
+    global blocks
+    lassign [dict get $blocks $name] ports width height
+    if {$mirror} {
+        place $name $instance [expr {$x + $width}] [expr {$y + $height}] 180
+    } else {
+        place $name $instance $x [expr {$y + $height}] v
+    }
+    set exits {}
+    foreach port $ports {
+        lassign $port net px py
+        set px [expr {$mirror ? $x + $width - $px : $x + $px}]
+        set py [expr {$y + $height - $py}]
+        stack $px $py 2 4
+        lappend exits [list [dict get $mapping $net] $px $py metal2]
+    }
+    return $exits
+}
+
 # Place a built subcell and map its ports to the parent's nets
 # A mirrored subcell brings its ports out on its left.
 proc draw_instance {name instance mapping mirror x} {
@@ -478,7 +499,6 @@ proc cmfb_map {outp outn cmc} {
 }
 
 set core_devices [list \
-    [list draw_instance ota xota1 [ota_map vg1n vg1p o1p o1n cmc1] 0] \
     [list draw_instance cmfb xcmfb1 [cmfb_map o1p o1n cmc1] 0] \
     {draw_mos xrstinvn sky130_fd_pr__nfet_01v8 int_rstb int_rst vss vss 0.42 0.15 1} \
     {draw_mos xrstinvp sky130_fd_pr__pfet_01v8 int_rstb int_rst vdd vdd 1 0.15 1} \
@@ -537,7 +557,6 @@ set core_devices [list \
     {draw_resistor xrz2n o2n z2n 1.41 1} \
     {draw_mim xcl2n z2n vss 16 16} \
     [list draw_instance cmfb xcmfb2 [cmfb_map o2p o2n cmc2] 1] \
-    [list draw_instance ota xota2 [ota_map vg2n vg2p o2p o2n cmc2] 1] \
 ]
 lassign [draw_row $core_devices 4.0] row_width row_height row_exits row_gaps
 
@@ -860,6 +879,16 @@ set corner_y [row_y -$ring_row]
 rect metal2 [expr {$corner_x - 0.21}] $exit_y [expr {$corner_x + 0.21}] [expr {$corner_y + 0.21}]
 square via2 $corner_x $corner_y 0.32
 lappend array_exits [list vss $corner_x $exit_y metal2]
+
+# Put each integrator's amplifier beside the array, ports towards it
+puts "layout: placing the amplifiers"
+set array_half [expr {($ring_column - 0.5) * $pitch_x + $m3_x1 + 10.0}]
+set ota_width [lindex [dict get $blocks ota] 1]
+set ota_y [expr {$bundle_top + 3.0}]
+lappend array_exits {*}[draw_flipped ota xota1 [ota_map vg1n vg1p o1p o1n cmc1] 0 \
+    [expr {$array_x - $array_half - $ota_width}] $ota_y]
+lappend array_exits {*}[draw_flipped ota xota2 [ota_map vg2n vg2p o2p o2n cmc2] 1 \
+    [expr {$array_x + $array_half}] $ota_y]
 
 puts "layout: routing the core"
 lassign [draw_bundle $order $row_exits $array_exits $bundle_bottom] bundle_top placed span
