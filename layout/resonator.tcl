@@ -255,7 +255,7 @@ proc draw_row {devices x} {
 proc bundle_height {order} {
     set height 0.0
     foreach net $order {
-        set height [expr {$height + ($net in {vdd vss} ? 1.5 : 0.5) + 0.5}]
+        set height [expr {$height + ($net in {vdd vss gap} ? 1.5 : 0.5) + 0.5}]
     }
     return $height
 }
@@ -266,9 +266,9 @@ proc draw_bundle {order below above bottom} {
     set tracks {}
     set y $bottom
     foreach net $order {
-        set size [expr {$net in {vdd vss} ? 1.5 : 0.5}]
+        set size [expr {$net in {vdd vss gap} ? 1.5 : 0.5}]
         set y [expr {$y + $size / 2.0}]
-        lappend tracks [list $net $y $size]
+        if {$net ne "gap"} {lappend tracks [list $net $y $size]}
         set y [expr {$y + $size / 2.0 + 0.5}]
     }
     set top $y
@@ -718,7 +718,9 @@ set channel_order {o1p o1n b2p b2n o2p o2n bap ban vcm bcp bcn}
 set ring_column [expr {$columns + 1}]
 set ring_row [expr {$rows + 1}]
 
-# Centre the array over the M reset switches, clear of the bundle
+# Order the core's tracks with vss between signals
+# The gaps keep the mp and mn tracks off their shields, which at minimum
+# spacing added about 16 fF to M.
 set order {
     vss vdd int_rst int_rstb ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd
     vbn vbp vbcn vbcp cmc1 cmc2 vss
@@ -728,8 +730,10 @@ set order {
     vg1p vss vg1n vss
     t2p vss t2n vss
     vg2p vss vg2n vss
-    mp vss mn vss
+    gap mp gap vss gap mn gap vss
 }
+
+# Centre the array over the M reset switches, clear of the bundle
 set bundle_bottom [expr {$row_height + 3.0}]
 set bundle_top [expr {$bundle_bottom + [bundle_height $order]}]
 set reset_x {}
@@ -762,17 +766,15 @@ for {set c -$ring_column} {$c <= $ring_column} {incr c} {
         if {$r == 0} continue
         set x [column_x $c]
         set y [row_y $r]
+        # Leave empty slots inside the ring open
+        # A dummy there lies under an M strap, about 1.3 fF from M to vss.
         set inside [expr {abs($c) < $ring_column && abs($r) < $ring_row}]
         if {$inside && ![dict exists $grid [list $c $r]]} continue
         place $unit_cell xunit_$index $x $y [expr {$c > 0 ? 0 : "h"}]
         incr index
         if {![dict exists $grid [list $c $r]]} {
             rect metal4 [local_x $c $top_x1] [expr {$y + $top_y0}] [local_x $c $pad_x1] [expr {$y + $top_y1}]
-            if {abs($c) == $ring_column || abs($r) == $ring_row} {
-                dict set dummies [list $c $r] 1
-            } else {
-                dict lappend straps [list $c bottom vss] $r
-            }
+            dict set dummies [list $c $r] 1
             continue
         }
         lassign [dict get $grid [list $c $r]] top bottom
@@ -837,7 +839,6 @@ foreach key [lsort [dict keys $straps]] {
 }
 
 # Lay each column's channel, a shield first and after every net
-# Empty slots inside the array tie to the first shield.
 set channels [dict create]
 dict for {key rows_of} $straps {
     lassign $key c plate net
@@ -855,13 +856,12 @@ dict for {c nets} $channels {
     set lane 0
     foreach net $lanes {
         set x [local_x $c [expr {$channel_x + $lane * $channel_pitch}]]
-        set key [list $c bottom $net]
         set rows_of {}
-        if {$net ne "vss" || $lane == 0} {
-            if {[dict exists $straps $key]} {set rows_of [dict get $straps $key]}
-        }
         set top $shield_top
-        if {$net ne "vss"} {set top [expr {[row_y [tcl::mathfunc::max {*}$rows_of]] + 0.21}]}
+        if {$net ne "vss"} {
+            set rows_of [dict get $straps [list $c bottom $net]]
+            set top [expr {[row_y [tcl::mathfunc::max {*}$rows_of]] + 0.21}]
+        }
         rect metal2 [expr {$x - 0.21}] $exit_y [expr {$x + 0.21}] $top
         foreach r $rows_of {
             set y [row_y $r]
