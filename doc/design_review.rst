@@ -91,8 +91,10 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - The comparator offset is held to sigma of at most 9 mV.
      - ``quantizer`` prints offset_sigma_mv, an estimate from the eight
-       comparators of one sample (at most 7.5 mV in 120 samples); row
-       threshold_error with 40 samples a corner (0.07 LSB worst).
+       comparators of one sample (at most 7.5 mV in 120 samples on the
+       former 4 mV levels, now coarse on 20 mV levels); row
+       threshold_error with 40 samples a corner (0.07 LSB worst with o2 at
+       the ladder's midpoint, see CR8 for the loop's common modes).
    * - R9
      - Noise sampled on C2 reaches the output with a power gain of 8, which
        the noise budget left out.
@@ -171,11 +173,10 @@ in the last column, listed with their results in the README's table of results.
        miss at every corner and temperature except ff_hot at -40 C (and
        pm_int2_cm at tt and -40 C). In the hold setup vg1 follows o1 through
        Cf1, and 20 pF from vg1 to vcm raised INT1's common-mode loop gain at
-       tt and -40 C from 20.0 to 40.9 dB. The OTA's controlled sinks were
-       then shortened to unload the sense capacitors (note on the
-       common-mode loop gain), and the common-mode loops read 24.0 to
-       27.2 dB at 1 kHz with margins of 90.9 to 94.7 degrees at tt, ss_cold
-       and ff_hot, -40 C and 125 C (loop-gain bench, nominal, schematic).
+       tt and -40 C from 20.0 to 40.9 dB. Shorter controlled sinks raised
+       the gain to 24.0 to 27.2 dB but moved the output common mode by up to
+       56 mV, and were taken back (note on the common-mode loop gain). Open:
+       the two rows stand in signoff/pending.
    * - CR4
      - The start-up bench passes a bias that never starts, because it only
        asks when each trace stops moving.
@@ -226,7 +227,9 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - Measure each threshold at the loop's common-mode extremes on rising and
        falling staircases.
-     - Open.
+     - The quantizer bench does so. Nominal runs read 0.10 (tt), 0.35
+       (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold.
+       The comparator is unchanged and still open.
    * - CR9
      - Slow-hot and fast-cold crossings are never simulated.
      - medium
@@ -257,13 +260,24 @@ in the last column, listed with their results in the README's table of results.
      - Measure every bench's CPU time at the corrected settings and remove
        devices that do no work.
      - Open. The short maximum step of CR1 keeps the trapezoidal method at
-       trtol=20, whose cost the README's bench table gives.
+       trtol=20, whose cost the README's bench table gives. The DAC's four
+       gates a unit were replaced by a phase 2 device in series with each
+       reference switch, which takes the DAC from 262 to 166 MOSFETs. A
+       64-clock modulator run at tt fell from 4.26 to 4.14 s a clock with
+       both runs sharing the machine, and the whole record read 51.9 dB and
+       no code glitch at 4.56 s a clock on a loaded machine. Idle devices
+       cost little: device evaluation takes about 77 % of the CPU time, and
+       167 of the 223 time points a clock come from the 0.5 ns maximum step.
+       The quantizer holds no device without work and is unchanged.
    * - CR13
      - At 5.9 s a clock the planned benches do not fit CI.
      - high
      - A target of 3 s a modulator clock at tt, measured alone, and a shorter
        ring bench.
-     - Open.
+     - Open. The ring bench runs the core in test mode to its fortieth strobe
+       (51.25 clocks), with 670 MOSFETs against 778, and took 26 % less CPU
+       at tt than the former bench run beside it. The modulator clock is still
+       above 3 s.
    * - CR14
      - The first suggested planted faults are caught only by the long SNDR
        rows.
