@@ -4,9 +4,9 @@ RTL := rtl/laoring_testmode.sv
 COSIM := build/cosim/laoring_testmode_cosim.so
 VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
 
-.PHONY: all cosim lint logic-bench test layout signoff clean
+.PHONY: all cosim lint logic-bench test layout extraction picture signoff clean
 
-all: lint cosim
+all: lint cosim extraction
 
 # Build the logic for d_cosim
 # vlnggen names its library after a .v source, and the sources here are .sv, so it is renamed.
@@ -28,16 +28,26 @@ logic-bench:
 	iverilog -g2012 -o build/logic/testbench.vvp $(RTL) tests/laoring_testmode_tb.sv
 	vvp -n build/logic/testbench.vvp
 
-# Draw the resonator core and its picture for the datasheet
+# Draw the resonator core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/resonator.gds doc/resonator_layout.png
+layout: build/layout/resonator.gds
 
 build/layout/resonator.gds: layout/resonator.tcl cells/resonator.spice cells/ota.spice cells/cmfb.spice
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
 	grep '^layout:' build/layout/magic.log
 	grep -q '^layout: Magic DRC errors: 0$$' build/layout/magic.log
+
+# Extract the drawn core and merge its transistor fingers for the benches
+extraction: build/extracted/resonator_merged.spice
+
+build/extracted/resonator_merged.spice: build/layout/resonator.gds scripts/merge_fingers.tcl
+	signoff extract signoff/resonator.toml resonator
+	tclsh scripts/merge_fingers.tcl build/extracted/resonator.spice $@
+
+# Draw the core's picture for the datasheet
+picture: doc/resonator_layout.png
 
 doc/resonator_layout.png: build/layout/resonator.gds scripts/layout_png.py
 	klayout -zz -rd gds=build/layout/resonator.gds -rd png=$@ -r scripts/layout_png.py
