@@ -284,7 +284,11 @@ in the last column, listed with their results in the README's table of results.
      - high
      - Plant faults that short rows catch.
      - The fault tests/faults/bias_no_startup.patch deletes the bias cell's
-       start-up device and is caught by startup_bias at tt and -40 C. The
+       start-up device and is caught by startup_bias. With the bias cell's
+       enlarged mirrors the core stayed dead at tt at both -40 C and 125 C
+       (99.996 and 99.991 %). The layout fault
+       tests/faults/mim_top_plate_skipped.patch leaves one unit of every
+       top-plate strap unconnected and is caught by LVS in signoff/resonator.toml. The
        common-mode faults that the loop-gain bench's sign check would catch
        cannot be shown while its common-mode rows already miss. The model
        fault is open.
@@ -293,7 +297,11 @@ in the last column, listed with their results in the README's table of results.
        centre it within the window once the core is extracted.
      - high
      - Centre on the counts of Ca, Cb and Cc together.
-     - Open, with the layout.
+     - layout/resonator.tcl takes the three counts, and the schematic gives
+       the trials beside Ca. On the extracted core (38, 9, 37) rang at
+       3.0064, 2.9956 and 2.9964 MHz at tt, ss_cold and ff_hot, (37, 8, 37)
+       at 3.0009, 2.9914 and 2.9905 MHz, and (36, 7, 37) at 2.9951 MHz at tt
+       (ring bench, nominal). The first triple is drawn.
    * - CR16
      - A 20 mV common-mode band in the start-up check would fail a working
        circuit, whose CMFB leaves about 25 mV.
