@@ -161,7 +161,12 @@ in the last column, listed with their results in the README's table of results.
        125 C the differential margins read 67.9 to 78.8 degrees (INT1) and
        69.1 to 76.0 degrees (INT2) on the schematic. A flat copy of the
        schematic, named as an extraction is, gave the same figures at tt and
-       -40 C. The drawn core is not run yet.
+       -40 C. The bench takes each differential return as half the difference
+       of the two sides, because the drawn core is not exactly symmetric and
+       one side alone read 27 dB of loop gain where the difference read
+       57 dB. On the extracted core the differential margins read 71.4 to
+       78.7 degrees, and pm_int2_dm_core in signoff/resonator.toml 73.5 to
+       78.6 degrees.
    * - CR3
      - A common-mode loop of inverted sign would read a margin near 270
        degrees and pass.
@@ -234,7 +239,11 @@ in the last column, listed with their results in the README's table of results.
      - Slow-hot and fast-cold crossings are never simulated.
      - medium
      - Run each block's shortest bench once at the crossed corners.
-     - Open.
+     - Run once outside CI at slow-hot, fast-cold, fast-hot at 1.71 V and
+       the two resistor and capacitor crossings, and recorded in
+       doc/crossed-corners.rst. Nothing stopped working; the ring at slow and
+       hot read 2.9850 MHz, on its limit, and is kept as the project row
+       f_ring_slow_hot.
    * - CR10
      - The OTA's gain at swing is 48.6 to 55.6 dB, not 70 dB, so the ring's
        gain term reaches -1 % and spreads over corners.
@@ -251,8 +260,9 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - Re-measure with the quantizer load and resize.
      - Re-measured with the quantizer cell on o2: tau_int2 reads 3.80 to
-       5.66 ns, above 4.5 ns at tt and 125 C and at ss_cold. The resize is
-       open.
+       5.66 ns on the schematic and 5.05 to 7.40 ns on the extracted core,
+       above 4.5 ns everywhere but ff_hot on the schematic. The resize is
+       open and stands in signoff/pending as int2_settling.
    * - CR12
      - Correct numerics cost up to 5.9 s a modulator clock, and 474 of the
        loop's 778 MOSFETs sit in the DAC's gating logic and the quantizer.
@@ -316,4 +326,6 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - Temperature and supply crossings as ``at`` on project rows, resistor
        and capacitor crossings run outside CI and recorded.
-     - Open, with CR9.
+     - f_ring_slow_hot uses ``at`` on the ss_cold corner. The resistor and
+       capacitor crossings ran outside CI in a scratch copy with two added
+       corners, and none failed, so none stands in signoff/pending.

@@ -1,0 +1,101 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with cold and fast with hot, and
+carry the resistors and capacitors to the same side. Each block's shortest
+bench was also run once, nominal and outside CI, at the crossings that the
+specification's ranges allow:
+
+- slow and hot: ss at 1.71 V and 125 C, resistors and capacitors high
+  (``--corner ss_cold --at temp=125``);
+- fast and cold: ff at 1.89 V and -40 C, resistors and capacitors low
+  (``--corner ff_hot --at temp=-40``);
+- fast and hot at low supply: ff at 1.71 V and 125 C
+  (``--corner ff_hot --at vdd=1.71``);
+- passives against transistors: ss at 1.71 V and -40 C with resistors and
+  capacitors low (ss_rclow), and ff at 1.89 V and 125 C with them high
+  (ff_rchigh), two corners added to a scratch copy of signoff/laoring.toml.
+
+The runs used the circuit of commit 7ae75c5 on the schematic, before the DAC
+was trimmed and before the core was drawn, with the benches of that commit:
+the quantizer bench at a single common mode and the former loop-gain deck.
+The start-up and loop-gain rows already run at -40 C and 125 C at every
+locked corner, so slow-hot and fast-cold are covered for them in CI.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Slow, hot
+     - Fast, cold
+     - Fast, hot, 1.71 V
+     - ss, RC low
+     - ff, RC high
+   * - ring, f_ring (MHz)
+     - 2.9850
+     - 3.0012
+     - 2.9909
+     - 3.0001
+     - 2.9917
+   * - quantizer, threshold error (LSB)
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.01
+   * - switches, settle_tau_count
+     - 29.4
+     - 42.5
+     - 41.0
+     - 37.2
+     - 31.2
+   * - switches, sampler_tau_spread (ns)
+     - 0.015
+     - 0.002
+     - 0.005
+     - 0.032
+     - 0.003
+   * - loop gain, lowest differential margin (deg)
+     - in CI
+     - in CI
+     - 64.6
+     - 62.8
+     - 70.4
+   * - loop gain, a0 at 0.35 V swing, -40 C / 125 C (dB)
+     - in CI
+     - in CI
+     - 67.8 / 42.8
+     - 68.1 / 40.3
+     - 69.6 / 64.4
+   * - start-up, settle_us, -40 C / 125 C
+     - in CI
+     - in CI
+     - 1.50 / 0.99
+     - 1.46 / 0.99
+     - 1.67 / 1.28
+   * - testmode, code and code_error
+     - -4 (2.985 MHz), 0.05
+     - FF_COLD_TESTMODE
+     - not run
+     - not run
+     - not run
+   * - modulator, sndr_db and code_glitches
+     - 49.07 dB, 0
+     - FF_COLD_MODULATOR
+     - not run
+     - not run
+     - not run
+
+Every run printed code_glitches 0. Nothing stopped working. The ring at
+slow and hot sat at 2.9850 MHz, on the edge of its 2.985 MHz limit, because
+the OTA's gain at swing falls to about 48.6 dB at ss and 125 C (the
+specification's ring row holds only at the locked corners). That case is kept
+as the project row f_ring_slow_hot, which runs the ring bench at ss_cold and
+125 C on the drawn core. After centring, the extracted core read 2.9856 MHz
+there (ring bench, nominal). The loop-gain runs at 1.71 V and 125 C show the
+gain at swing falling further, to 40.3 and 42.8 dB, with the phase margins
+still above 60 degrees. No resistor or capacitor crossing failed, so none is
+listed in signoff/pending.
