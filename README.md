@@ -53,12 +53,16 @@ project against the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
-Run the modulator at the typical corner:
+Build the logic for the cosimulation, draw the resonator core and extract it,
+then run the modulator at the typical corner:
 
 ```
-make cosim
+make all
 signoff sim signoff/laoring.toml modulator --corner tt
 ```
+
+`make all` needs Magic and the sky130A kit under `$PDK_ROOT`. `make picture`
+redraws `doc/resonator_layout.png` with KLayout.
 
 Run the tests:
 
@@ -163,6 +167,31 @@ strobe is the clock source's own edge and its thresholds read the same with
 the short step at every corner, at two and a half times the CPU time. The
 test-mode bench sets xtrtol equal to trtol, since ngspice otherwise drops to
 trtol=1 once an XSPICE device is present.
+
+## Drawn core
+
+`layout/resonator.tcl` draws the cell resonator in Magic from the kit's device
+generators: both OTAs and CMFBs as subcells placed twice, the integrator,
+T-structure and reset switches, and one common-centroid array of
+cap_mim_m3_1 units for Cf1, C2, Cf2, Ca, Cb and Cc of both sides, ringed by
+dummy units. The counts (Ca, Cb, Cc) are set at the top of the script and
+must equal the schematic's. The middle node M runs on top plates only, each
+bottom-plate net has its own channel with vss between nets, and the two
+amplifiers sit beside the array.
+
+![Drawn resonator core](doc/resonator_layout.png)
+
+`signoff/resonator.toml` judges the drawn core alone: DRC, LVS, extraction
+(capacitance only) and the row pm_int2_dm_core on the loop-gain bench, with a
+planted layout fault that LVS must catch. Its run passed with an area of
+272,970 um2 (`signoff run signoff/resonator.toml` on commit 24c0497, outside
+CI). In `signoff/laoring.toml` the core has its layout, so every bench
+simulates the extracted core. Magic writes every finger of a transistor as its
+own device, 590 in all, and `scripts/merge_fingers.tcl` writes them back as the
+schematic's 140 devices with nf fingers. With the counts (37, 8, 37) the ring
+bench read 3.0009 MHz at tt unmerged and 3.0010 MHz merged, and the merged run
+took 220 s of CPU where unmerged runs at ss_cold and ff_hot took 357 to 378 s
+on the same loaded machine.
 
 ## Blocks
 
