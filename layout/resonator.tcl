@@ -445,42 +445,24 @@ puts "layout: drawing cmfb"
 set cmfb_devices {
     {draw_mim xcsp_1 cmc outp 6 6}
     {draw_mim xcsn_1 cmc outn 6 6}
-    {draw_mim xcrap_1 topap botap 6 6}
-    {draw_mos xsapvcmn sky130_fd_pr__nfet_01v8_lvt botap ph1 vcm vss 1 0.35 1}
-    {draw_mos xsapvcmp sky130_fd_pr__pfet_01v8_lvt botap ph1b vcm vdd 1 0.35 1}
-    {draw_mos xsaprefn sky130_fd_pr__nfet_01v8_lvt topap ph1 vbref vss 1 0.35 1}
-    {draw_mos xsaprefp sky130_fd_pr__pfet_01v8_lvt topap ph1b vbref vdd 1 0.35 1}
-    {draw_mos xsapoutn sky130_fd_pr__nfet_01v8_lvt botap ph2 outp vss 1 0.35 1}
-    {draw_mos xsapoutp sky130_fd_pr__pfet_01v8_lvt botap ph2b outp vdd 1 0.35 1}
-    {draw_mos xsapcmcn sky130_fd_pr__nfet_01v8_lvt topap ph2 cmc vss 1 0.35 1}
-    {draw_mos xsapcmcp sky130_fd_pr__pfet_01v8_lvt topap ph2b cmc vdd 1 0.35 1}
-    {draw_mim xcran_1 topan botan 6 6}
-    {draw_mos xsanvcmn sky130_fd_pr__nfet_01v8_lvt botan ph1 vcm vss 1 0.35 1}
-    {draw_mos xsanvcmp sky130_fd_pr__pfet_01v8_lvt botan ph1b vcm vdd 1 0.35 1}
-    {draw_mos xsanrefn sky130_fd_pr__nfet_01v8_lvt topan ph1 vbref vss 1 0.35 1}
-    {draw_mos xsanrefp sky130_fd_pr__pfet_01v8_lvt topan ph1b vbref vdd 1 0.35 1}
-    {draw_mos xsanoutn sky130_fd_pr__nfet_01v8_lvt botan ph2 outn vss 1 0.35 1}
-    {draw_mos xsanoutp sky130_fd_pr__pfet_01v8_lvt botan ph2b outn vdd 1 0.35 1}
-    {draw_mos xsancmcn sky130_fd_pr__nfet_01v8_lvt topan ph2 cmc vss 1 0.35 1}
-    {draw_mos xsancmcp sky130_fd_pr__pfet_01v8_lvt topan ph2b cmc vdd 1 0.35 1}
-    {draw_mim xcrbp_1 topbp botbp 6 6}
-    {draw_mos xsbpvcmn sky130_fd_pr__nfet_01v8_lvt botbp ph2 vcm vss 1 0.35 1}
-    {draw_mos xsbpvcmp sky130_fd_pr__pfet_01v8_lvt botbp ph2b vcm vdd 1 0.35 1}
-    {draw_mos xsbprefn sky130_fd_pr__nfet_01v8_lvt topbp ph2 vbref vss 1 0.35 1}
-    {draw_mos xsbprefp sky130_fd_pr__pfet_01v8_lvt topbp ph2b vbref vdd 1 0.35 1}
-    {draw_mos xsbpoutn sky130_fd_pr__nfet_01v8_lvt botbp ph1 outp vss 1 0.35 1}
-    {draw_mos xsbpoutp sky130_fd_pr__pfet_01v8_lvt botbp ph1b outp vdd 1 0.35 1}
-    {draw_mos xsbpcmcn sky130_fd_pr__nfet_01v8_lvt topbp ph1 cmc vss 1 0.35 1}
-    {draw_mos xsbpcmcp sky130_fd_pr__pfet_01v8_lvt topbp ph1b cmc vdd 1 0.35 1}
-    {draw_mim xcrbn_1 topbn botbn 6 6}
-    {draw_mos xsbnvcmn sky130_fd_pr__nfet_01v8_lvt botbn ph2 vcm vss 1 0.35 1}
-    {draw_mos xsbnvcmp sky130_fd_pr__pfet_01v8_lvt botbn ph2b vcm vdd 1 0.35 1}
-    {draw_mos xsbnrefn sky130_fd_pr__nfet_01v8_lvt topbn ph2 vbref vss 1 0.35 1}
-    {draw_mos xsbnrefp sky130_fd_pr__pfet_01v8_lvt topbn ph2b vbref vdd 1 0.35 1}
-    {draw_mos xsbnoutn sky130_fd_pr__nfet_01v8_lvt botbn ph1 outn vss 1 0.35 1}
-    {draw_mos xsbnoutp sky130_fd_pr__pfet_01v8_lvt botbn ph1b outn vdd 1 0.35 1}
-    {draw_mos xsbncmcn sky130_fd_pr__nfet_01v8_lvt topbn ph1 cmc vss 1 0.35 1}
-    {draw_mos xsbncmcp sky130_fd_pr__pfet_01v8_lvt topbn ph1b cmc vdd 1 0.35 1}
+}
+
+# Add the four refresh sets
+# Set a charges in phase 1 and set b in phase 2, one of each for each output.
+foreach {set side charge share output} {a p 1 2 outp a n 1 2 outn b p 2 1 outp b n 2 1 outn} {
+    set top top$set$side
+    set bottom bot$set$side
+    set stem s$set$side
+    lappend cmfb_devices \
+        [list draw_mim xcr$set${side}_1 $top $bottom 6 6] \
+        [list draw_mos x${stem}vcmn sky130_fd_pr__nfet_01v8_lvt $bottom ph$charge vcm vss 1 0.35 1] \
+        [list draw_mos x${stem}vcmp sky130_fd_pr__pfet_01v8_lvt $bottom ph${charge}b vcm vdd 1 0.35 1] \
+        [list draw_mos x${stem}refn sky130_fd_pr__nfet_01v8_lvt $top ph$charge vbref vss 1 0.35 1] \
+        [list draw_mos x${stem}refp sky130_fd_pr__pfet_01v8_lvt $top ph${charge}b vbref vdd 1 0.35 1] \
+        [list draw_mos x${stem}outn sky130_fd_pr__nfet_01v8_lvt $bottom ph$share $output vss 1 0.35 1] \
+        [list draw_mos x${stem}outp sky130_fd_pr__pfet_01v8_lvt $bottom ph${share}b $output vdd 1 0.35 1] \
+        [list draw_mos x${stem}cmcn sky130_fd_pr__nfet_01v8_lvt $top ph$share cmc vss 1 0.35 1] \
+        [list draw_mos x${stem}cmcp sky130_fd_pr__pfet_01v8_lvt $top ph${share}b cmc vdd 1 0.35 1]
 }
 draw_block cmfb {vdd vss outp outn cmc vcm vbref ph1 ph1b ph2 ph2b} $cmfb_devices \
     {vss topap botap topan botan topbp botbp topbn botbn cmc outp outn vcm vbref vdd ph1 ph1b ph2 ph2b vss}
