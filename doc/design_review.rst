@@ -278,7 +278,12 @@ in the last column, listed with their results in the README's table of results.
        no code glitch at 4.56 s a clock on a loaded machine. Idle devices
        cost little: device evaluation takes about 77 % of the CPU time, and
        167 of the 223 time points a clock come from the 0.5 ns maximum step.
-       The quantizer holds no device without work and is unchanged.
+       The quantizer holds no device without work and is unchanged. A 1 ns
+       maximum step cut the time points from 223 to 177 a clock and read
+       48.6, 54.8 and 51.4 dB with no code glitch at tt, ss_cold and ff_hot on
+       the extracted core, but its CPU time on a loaded machine (4.8 to 4.9 s
+       a clock) showed no clear saving, so the 0.5 ns step stays. The aim of
+       3 s a clock stands in signoff/pending as modulator_cpu.
    * - CR13
      - At 5.9 s a clock the planned benches do not fit CI.
      - high
@@ -286,8 +291,11 @@ in the last column, listed with their results in the README's table of results.
        ring bench.
      - Open. The ring bench runs the core in test mode to its fortieth strobe
        (51.25 clocks), with 670 MOSFETs against 778, and took 26 % less CPU
-       at tt than the former bench run beside it. The modulator clock is still
-       above 3 s.
+       at tt than the former bench run beside it. The drawn core's extraction
+       writes 590 transistor fingers, which scripts/merge_fingers.tcl merges
+       back into the schematic's 140 devices, so the extracted ring bench at
+       tt took 220 s of CPU where unmerged runs took 357 to 378 s. The
+       modulator clock is still above 3 s.
    * - CR14
      - The first suggested planted faults are caught only by the long SNDR
        rows.
