@@ -279,7 +279,8 @@ in the last column, listed with their results in the README's table of results.
        cost little: device evaluation takes about 77 % of the CPU time, and
        167 of the 223 time points a clock come from the 0.5 ns maximum step.
        The quantizer holds no device without work and is unchanged. A 1 ns
-       maximum step cut the time points from 223 to 177 a clock and read
+       maximum step gave 177 time points a clock on the extracted core,
+       against 223 at 0.5 ns on the schematic, and read
        48.6, 54.8 and 51.4 dB with no code glitch at tt, ss_cold and ff_hot on
        the extracted core, but its CPU time on a loaded machine (4.8 to 4.9 s
        a clock) showed no clear saving, so the 0.5 ns step stays. The aim of
