@@ -1,10 +1,4 @@
-# Merge parallel transistor fingers of an extracted netlist
-
-# Magic writes every finger of a multi-finger transistor as its own device.
-# Fingers that share gate, bulk, model, length and finger width and join the
-# same two nets are written back as one device with nf fingers, as the
-# schematic draws them, so that a simulation evaluates one model per device
-# and draws one mismatch sample for it. Every other line is kept as it is.
+# Merge parallel transistor fingers
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh merge_fingers.tcl EXTRACTED MERGED"
@@ -25,6 +19,10 @@ foreach line [split [read $channel] "\n"] {
 close $channel
 
 # Group the fingers
+# Magic writes each finger as a device of its own. Fingers with the same gate,
+# bulk, model, length and width between the same two nets become one device
+# with nf fingers, as in the schematic, so a simulation evaluates one model and
+# draws one mismatch sample for it.
 set order {}
 array set groups {}
 set kept {}
