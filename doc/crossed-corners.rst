@@ -78,18 +78,24 @@ Results
      - 1.67 / 1.28
    * - testmode, code and code_error
      - -4 (2.985 MHz), 0.05
-     - FF_COLD_TESTMODE
+     - did not finish
      - not run
      - not run
      - not run
    * - modulator, sndr_db and code_glitches
      - 49.07 dB, 0
-     - FF_COLD_MODULATOR
+     - did not finish
      - not run
      - not run
      - not run
 
-Every run printed code_glitches 0. Nothing stopped working. The ring at
+The test-mode and modulator runs at fast and cold did not finish within
+their benches' 60 and 90 minutes: the modulator and a first test-mode run
+shared the machine at low priority, and a second test-mode run at normal
+priority shared it with a CI run. At slow and hot the test-mode run took
+29 minutes at low priority. These two are not yet judged at fast and cold.
+
+Every run that finished printed code_glitches 0, and none stopped working. The ring at
 slow and hot sat at 2.9850 MHz, on the edge of its 2.985 MHz limit, because
 the OTA's gain at swing falls to about 48.6 dB at ss and 125 C (the
 specification's ring row holds only at the locked corners). That case is kept
