@@ -241,9 +241,11 @@ in the last column, listed with their results in the README's table of results.
      - Run each block's shortest bench once at the crossed corners.
      - Run once outside CI at slow-hot, fast-cold, fast-hot at 1.71 V and
        the two resistor and capacitor crossings, and recorded in
-       doc/crossed-corners.rst. Nothing stopped working; the ring at slow and
-       hot read 2.9850 MHz, on its limit, and is kept as the project row
-       f_ring_slow_hot.
+       doc/crossed-corners.rst. Nothing that finished stopped working; the
+       ring at slow and hot read 2.9850 MHz, on its limit, and is kept as the
+       project row f_ring_slow_hot. The test-mode and modulator runs at fast
+       and cold did not finish within their time limits on a shared machine
+       and are still open.
    * - CR10
      - The OTA's gain at swing is 48.6 to 55.6 dB, not 70 dB, so the ring's
        gain term reaches -1 % and spreads over corners.
