@@ -20,10 +20,12 @@ xphases vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phases
 
 * bias with its supply current sensed
 * The node sets lead the operating point to the running state, which a bias
-* without a working start-up also has.
+* without a working start-up also has. With ng and pg alone (pg at 0.55 V)
+* the operating point at ss_cold and -40 C found 1.5 uA instead of 63 uA on
+* the drawn core, so the start-up node and the core's resistor are set too.
 vbsense vdd vddbias 0
 xbias vddbias 0 vbn vbp vbcn vbcp bias
-.nodeset v(xbias.ng)=0.65 v(xbias.pg)=0.55
+.nodeset v(xbias.ng)=0.65 v(xbias.pg)={vdd-0.8} v(xbias.start)=0 v(xbias.rcore)=0.075
 
 * resonator with the sampler and a mid-scale DAC on its input
 rinp inp vcm 1.5k
