@@ -23,28 +23,43 @@ and Verilator.
 
 ## Results
 
-Every figure below is schematic (no layout is drawn yet) and comes from the
-`signoff run signoff/laoring.toml` in the CI run of commit 33e17de on 8 cores,
-on a clean clone, except where a row names another run. No figure is from a
-model or an extracted layout yet. Rows marked open are in `signoff/pending`.
+The figures below come from `signoff run signoff/laoring.toml` in the CI run of
+commit 012eeec on 8 cores, on a clean clone, except where a row names another
+run. Every bench simulates the drawn resonator core from its extraction
+(capacitance only) and the other blocks from their schematics. No figure is
+from a model yet. Rows marked open are in `signoff/pending`.
 
 | Row | Limit | Measured | Kind | Status |
 |---|---|---|---|---|
-| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 50.8 dB | schematic | met |
-| SNDR, every corner (sndr_tran) | >= 44 dB | 50.8 (tt), 47.7 (ss_cold), 51.0 (ff_hot) dB | schematic | met |
-| Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | schematic | met |
-| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 2.9929 to 3.0008 (tt), 2.9110 to 2.9981 (ss_cold), 2.9865 to 2.9992 (ff_hot) MHz | schematic | open |
-| Quantizer thresholds, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | at the loop's o2 common modes, nominal runs only: 0.10 (tt), 0.35 (ss_cold), 0.20 (ff_hot) LSB | schematic | open |
-| Phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int1_cm, pm_int2_dm, pm_int2_cm) | >= 60 deg | INT1 68.0 to 78.8 (dm), 94.3 to 100.6 (cm); INT2 66.0 to 73.0 (dm), 97.9 to 103.7 (cm) deg | schematic | met |
-| Start-up, -40 C and 125 C (startup) | <= 20 us | 0.90 to 1.99 us | schematic | met |
-| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.000 (tt, code 0), 2.9925 (ss_cold and ff_hot, code -2) MHz, valid at every corner | schematic | met |
-| Power, tt (power) | <= 7 mW | 3.93 mW (and 0.10 mW from the references) | schematic | met |
+| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 49.6 dB | extracted core | met |
+| SNDR, every corner (sndr_tran) | >= 44 dB | 49.6 (tt), 51.6 (ss_cold), 47.3 (ff_hot) dB | extracted core | met |
+| Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | extracted core | met |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0034 to 3.0091 (tt), 2.9853 to 3.0101 (ss_cold), 2.9931 to 2.9988 (ff_hot) MHz | extracted core | met |
+| Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9856 MHz | extracted core | met |
+| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.10 (tt), 0.35 (ss_cold), 0.20 to 0.35 (ff_hot) LSB | schematic | open |
+| Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 71.4 to 78.7, INT2 73.2 to 78.7 deg | extracted core | met |
+| Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | refused (0) at 125 C and for INT1 at ss_cold, where the hold setup's loop gain is 17.5 to 20 dB; 96.4 to 101.7 deg elsewhere | extracted core | open |
+| Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 73.5 to 78.6 deg | extracted core | met |
+| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 1.03 to 1.81 us, bias within 1e-4 %, common modes within 26.7 mV, except ss_cold at -40 C, where the bench's operating point missed the running bias (see below) | extracted core | met after the fix below |
+| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.0075 (tt, code 2), 2.9925 (ss_cold, code -2), 2.99625 (ff_hot, code -1) MHz | extracted core | met |
+| Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | 0.20 (tt), -0.15 (ss_cold), -0.11 (ff_hot) | extracted core | met |
+| Power, tt (power) | <= 7 mW | 3.98 mW | extracted core | met |
 | Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
 | Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
 | Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
 | SNDR and SFDR of the model, model agreement | see the specification | not built | model | open |
 | Logic reset test, logic flow | see the specification | not built | logic | open |
 
+That CI run ended with SIGNOFF FAIL for signoff/laoring.toml and SIGNOFF PASS
+for signoff/resonator.toml, and the tests gave 53 passed. The failure was the
+start-up bench at ss_cold and -40 C: its operating point fell back to a
+transient one at 1.5 uA, so it printed no settle_us and a bias error of
+4059.5 %, and the planted start-up fault could not be judged against a row that
+already failed. Commit e2b2c6d sets more node sets in that bench (the note
+"Start-up reference lost at ss_cold and -40 C"). The whole CI was not run again
+after it. `signoff run signoff/laoring.toml --only faults`, which runs the
+start-up bench at every corner with and without the fault, is the check that
+was run on it (see the closing figures in the design review).
 
 ## Running it
 
@@ -84,20 +99,22 @@ cpu_s_per_clock.
 
 | Bench | Figures | Runs | Seconds a run | Minutes allowed |
 |---|---|---|---|---|
-| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, cpu_s_per_clock (5.5 to 6.2) | 3 | 3,209 (3,403 at most) | 90 |
-| testmode | f_code_mhz, code, valid, code_glitches | 3 | 1,685 (1,700 at most) | 60 |
-| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 60 | 297 (370 at most), before the cut to the core | 15 |
-| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 49 (64 at most), before the common-mode passes | 10 |
-| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | not yet run in CI; 28 to 70 with two runs at a time | 5 |
-| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 404 (487 at most) | 15 |
-| power | power_mw, reference_power_mw, code_glitches | 3 | 422 (436 at most) | 20 |
-| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 25 (32 at most) | 5 |
+| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, cpu_s_per_clock (5.9 to 6.1) | 3 | 3,285 (3,327 at most) | 90 |
+| testmode | f_code_mhz, code, valid, f_ring_acquired_mhz, code_of_ring, code_error, code_glitches | 3 | 1,423 (1,456 at most) | 60 |
+| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 61 | 294 (352 at most) | 15 |
+| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 68 (92 at most) | 10 |
+| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | 35 (60 at most) | 5 |
+| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 313 (371 at most) | 15 |
+| power | power_mw, reference_power_mw, code_glitches | 3 | 395 (402 at most) | 20 |
+| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 9 (10 at most) | 5 |
 | logic | mismatches | 1 | under 1 | 5 |
 
-The sign-off took 6,266 s (104 minutes) on 8 cores, and the whole CI run
-105 minutes, which is more than the 100 minutes aimed at and within CI's
-limit of 120. The test-mode runs start last, after the start-up runs, and set
-the end.
+The times are wall-clock seconds from the start to the end of each run's
+folder in the CI run of commit 012eeec, with eight runs sharing the 8 cores.
+That sign-off took 6,567 s for signoff/laoring.toml, its planted fault
+included, and 130 s for signoff/resonator.toml, and the whole CI run
+112 minutes, within CI's limit of 120. The modulator's CPU time a clock is
+still above the aim of 3 s (signoff/pending, modulator_cpu).
 
 The ring bench simulates the core in test mode: the resonator, phases, DAC,
 bias and references, with the quantizer as INT2's load and the sampler muted.
