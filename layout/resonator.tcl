@@ -187,6 +187,17 @@ proc draw_mos {instance model drain gate source body w l nf x} {
         [list $source $xs $ys] [list $body $xb $yb] [list $gate $xg $yg] [list $drain $xd $yd]]]
 }
 
+# Split a MIM cell's metal4 into the top plate and the bottom plate's pad
+proc mim_plates {rects} {
+    lassign [extent [dict get $rects mimcap]] cx0 cy0 cx1 cy1
+    set plate {}
+    set pad {}
+    foreach item [dict get $rects metal4] {
+        if {[lindex $item 0] > $cx1} {lappend pad $item} else {lappend plate $item}
+    }
+    return [list [extent $plate] [extent $pad]]
+}
+
 # Draw one MIM capacitor, top plate first, both plates out on metal4
 proc draw_mim {instance top bottom w l x} {
     set cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
@@ -195,14 +206,9 @@ proc draw_mim {instance top bottom w l x} {
     set origin [expr {$x - $bx0 + 0.5}]
     set lift [expr {-$by0}]
     place $cell $instance $origin $lift
-    lassign [extent [dict get $rects mimcap]] cx0 cy0 cx1 cy1
-    set plate {}
-    set pad {}
-    foreach item [dict get $rects metal4] {
-        if {[lindex $item 0] > $cx1} {lappend pad $item} else {lappend plate $item}
-    }
-    lassign [extent $plate] tx0 ty0 tx1 ty1
-    lassign [extent $pad] qx0 qy0 qx1 qy1
+    lassign [mim_plates $rects] plate pad
+    lassign $plate tx0 ty0 tx1 ty1
+    lassign $pad qx0 qy0 qx1 qy1
     set xt [expr {($tx0 + $tx1) / 2.0 + $origin}]
     set xq [expr {($qx0 + $qx1) / 2.0 + $origin}]
     rect metal4 [expr {$xt - 0.22}] [expr {$ty1 + $lift - 0.3}] [expr {$xt + 0.22}] [expr {$ty1 + $lift}]
@@ -676,15 +682,10 @@ puts "layout: $used units in [expr {2 * $columns}] columns of [expr {2 * $rows}]
 puts "layout: drawing the capacitor array"
 set unit_cell [device_cell sky130_fd_pr__cap_mim_m3_1 w 6 l 6]
 set unit_rects [cell_rects $unit_cell]
-lassign [extent [dict get $unit_rects mimcap]] cap_x0 cap_y0 cap_x1 cap_y1
 lassign [extent [dict get $unit_rects metal3]] m3_x0 m3_y0 m3_x1 m3_y1
-set plate_rects {}
-set pad_rects {}
-foreach item [dict get $unit_rects metal4] {
-    if {[lindex $item 0] > $cap_x1} {lappend pad_rects $item} else {lappend plate_rects $item}
-}
-lassign [extent $plate_rects] top_x0 top_y0 top_x1 top_y1
-lassign [extent $pad_rects] pad_x0 pad_y0 pad_x1 pad_y1
+lassign [mim_plates $unit_rects] plate pad
+lassign $plate top_x0 top_y0 top_x1 top_y1
+lassign $pad pad_x0 pad_y0 pad_x1 pad_y1
 
 set pitch_x 13.6
 set pitch_y 7.8
