@@ -194,6 +194,10 @@ in the last column, listed with their results in the README's table of results.
        most 0.0004 % and 23.4 mV at tt, ss_cold and ff_hot at -40 C and 125 C.
        With the start-up device deleted the bias stayed dead at tt and -40 C
        (99.998 %), while both common modes still ended within 20.2 mV of vcm.
+       In the CI run of commit 012eeec, on the drawn core, the bench's own
+       operating point at ss_cold and -40 C fell back to a transient one at
+       1.5 uA and the row failed; more node sets fixed it (note on the
+       start-up reference).
    * - CR5
      - A stuck, halved or mirrored test-mode code still lands inside the
        1 % window, because the ring sits within 3 codes of zero.
