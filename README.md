@@ -57,9 +57,10 @@ transient one at 1.5 uA, so it printed no settle_us and a bias error of
 4059.5 %, and the planted start-up fault could not be judged against a row that
 already failed. Commit e2b2c6d sets more node sets in that bench (the note
 "Start-up reference lost at ss_cold and -40 C"). The whole CI was not run again
-after it. `signoff run signoff/laoring.toml --only faults`, which runs the
-start-up bench at every corner with and without the fault, is the check that
-was run on it (see the closing figures in the design review).
+after it. The start-up bench alone was run on it with `signoff sim` at every
+corner and temperature, and with the fault applied at tt, as that note gives.
+signoff's own fault check was not run on it, because it first runs the whole
+specification clean.
 
 ## Running it
 
