@@ -19,6 +19,7 @@ Fix
   resistor at 0.075 V, its drop at 15 uA, and set pg to vdd less 0.8 V. The
   operating point then converged by gmin stepping to 63.2 uA, and the bench
   read a bias error of 7e-6 % and settle_us 2.17 us at ss_cold and -40 C. At
-  tt and ff_hot at -40 C and 125 C the rows held, and with the start-up
+  ss_cold and 125 C, and at tt and ff_hot at -40 C and 125 C, the rows held
+  (bias errors under 1e-4 %, settle_us 1.03 to 1.81 us), and with the start-up
   device deleted the bias error read 99.996 and 99.991 % at tt, so the
   planted fault is still caught (start-up bench, nominal, drawn core).
