@@ -15,7 +15,7 @@ xdut vdd vss inp inn refp refn clk vss vss vss q8 q7 q6 q5 q4 q3 q2 q1 laoring
 * Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
 * the step before it, and with longer steps the hold latches flipped there.
 .options klu trtol=20
-.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
+.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2) v(xdut.ph1) v(xdut.o2p) v(xdut.o2n)
 .tran {period/4} {545*period} 0 0.5n
 
 .control
@@ -24,8 +24,8 @@ rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
 
-* keep every time point for the glitch count
-wrdata glitches.txt v(xdut.ph2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
+* keep every time point for the glitch count and the strobes
+wrdata glitches.txt v(xdut.ph2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph1) v(xdut.o2p) v(xdut.o2n)
 
 * resample for the strobes
 linearize v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)

@@ -391,6 +391,34 @@ proc ::measure::glitches {table names phase threshold} {
     return [dict create count $count times [lsort -real $when]]
 }
 
+# Read columns where a phase rises
+# Interpolates each named column linearly at every crossing of the phase
+# upwards through the threshold, and returns one list of values a crossing.
+proc ::measure::at_rising {table names phase threshold} {
+    set times [column $table time]
+    set gate [column $table $phase]
+    set columns {}
+    foreach name $names {
+        lappend columns [column $table $name]
+    }
+    set samples {}
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set before [lindex $gate $index-1]
+        set after [lindex $gate $index]
+        if {$before > $threshold || $after <= $threshold} {
+            continue
+        }
+        set fraction [expr {($threshold - $before) / ($after - $before)}]
+        set sample {}
+        foreach values $columns {
+            set low [lindex $values $index-1]
+            lappend sample [expr {$low + $fraction * ([lindex $values $index] - $low)}]
+        }
+        lappend samples $sample
+    }
+    return $samples
+}
+
 # Report the code changes of a loop bench's run
 # The bench writes glitches.txt with phase 2 and the eight comparator outputs.
 proc ::measure::report_glitches {folder vdd} {

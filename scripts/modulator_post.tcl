@@ -38,6 +38,18 @@ puts [format "noise_dbfs = %.3f" [dict get $result noise_dbfs]]
 # Count code changes in phase 2
 measure::report_glitches $folder $vdd
 
+# Read o2's common mode at the strobes
+# The quantizer strobes on the rise of phase 1. The quantizer bench takes its
+# common modes from these figures.
+set table [measure::read_table [file join $folder glitches.txt]]
+set strobes [lrange [measure::at_rising $table {v(xdut.o2p) v(xdut.o2n)} v(xdut.ph1) [expr {$vdd / 2.0}]] $settle end]
+if {[llength $strobes] < $record} {
+    error "glitches.txt holds [llength $strobes] strobes after the first $settle, not $record"
+}
+set modes [lmap pair $strobes {expr {500.0 * ([lindex $pair 0] + [lindex $pair 1])}}]
+puts [format "o2_cm_low_mv = %.1f" [tcl::mathfunc::min {*}$modes]]
+puts [format "o2_cm_high_mv = %.1f" [tcl::mathfunc::max {*}$modes]]
+
 # Report the CPU time per clock
 set channel [open [file join $folder run.log]]
 set log [read $channel]

@@ -449,6 +449,30 @@ check glitches_garbled {
     must_fail {measure::glitches [measure::read_table [file join $cases table_garbled.txt]] {a} ph2 0.9} {no number|fields}
 }
 
+# Columns read where phase 1 rises
+# Phase 1 rises through 0.9 V halfway between 1 and 2 ns and a quarter of the
+# way between 4 and 5 ns. Its fall at 3 ns and its start high are no rise.
+check rising_samples {
+    set table [dict create names {time ph1 o} rows {
+        {0.0e-9 1.8 0.0} {1.0e-9 0.0 0.2} {2.0e-9 1.8 0.4} {3.0e-9 0.0 0.6}
+        {4.0e-9 0.0 0.8} {5.0e-9 3.6 1.2}}]
+    set samples [measure::at_rising $table {o} ph1 0.9]
+    if {[llength $samples] != 2} {
+        return "[llength $samples] rises: $samples"
+    }
+    set fault [near [lindex $samples 0 0] 0.3 1e-12 "first sample"]
+    if {$fault eq ""} {
+        set fault [near [lindex $samples 1 0] 0.9 1e-12 "second sample"]
+    }
+    set fault
+}
+
+# A missing column fails
+check rising_missing_column {
+    set table [dict create names {time ph1} rows {{0 0} {1e-9 1.8}}]
+    must_fail {measure::at_rising $table {o2} ph1 0.9} {no column o2}
+}
+
 # Complex helpers for the loop-gain cases
 proc cx {re im} {
     return [list [expr {double($re)}] [expr {double($im)}]]
