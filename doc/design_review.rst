@@ -258,8 +258,12 @@ in the last column, listed with their results in the README's table of results.
        cost.
      - Open. The gain at swing reaches 69.7 to 70.0 dB at -40 C at every
        corner but falls to 48.6 to 58.2 dB at 125 C. Which device leaves
-       saturation there is not yet traced. The shortfall stands in
-       signoff/pending as ota_gain with its estimated cost on the ring.
+       saturation there is not yet traced. Its cost was measured on the ring
+       bench (extracted core of da86f1b, nominal): from -40 C to 125 C the
+       ring falls 0.21 % at tt (3.0078 to 3.0015 MHz), 0.33 % at ss (2.9956
+       to 2.9856 MHz) and 0.23 % at ff (3.0033 to 2.9964 MHz), each inside
+       f_ring's limits. The shortfall stands in signoff/pending as ota_gain
+       with that cost.
    * - CR11
      - INT2 settles in 4.65 to 5.1 ns at ss_cold against 4.5 ns, before its
        real load is counted.
