@@ -9,10 +9,10 @@ Laoring test-mode ring on the core
 * phase 1 and load INT1 as they do in the whole circuit.
 .subckt ring_core vdd vss refp refn clk test_on reset_on kick_on q8 q7 q6 q5 q4 q3 q2 q1
 xrefs vdd vss refp refn vcm refs
-xbias vdd vss vbn vbp vbcn vbcp bias
+xbias vdd vss vcm vbn vbp vbcn vbcp vbref bias
 xphases vdd vss clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phases
 xsampler vdd vss vcm vcm vg1p vg1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb test_on sampler
-xresonator vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb reset_on vbn vbp vbcn vbcp resonator
+xresonator vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb reset_on vbn vbp vbcn vbcp vbref resonator
 xquantizer vdd vss o2p o2n refp refn ph1 q8 q7 q6 q5 q4 q3 q2 q1 quantizer
 xdac vdd vss q8 q7 q6 q5 q4 q3 q2 q1 test_on kick_on refp refn vcm vg1p vg1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dac
 cwvg1p vg1p vss 10f $ estimated wire, sampler and DAC to INT1

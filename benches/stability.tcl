@@ -236,7 +236,7 @@ proc write_open {path opened} {
 # Connect the opened resonator
 # Ports are matched by name, since only the names are sure to survive extraction.
 proc resonator_line {opened} {
-    set known {vdd vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbcn vbcp}
+    set known {vdd vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbcn vbcp vbref}
     set nodes {}
     foreach port [dict get $opened ports] {
         switch -- $port {
@@ -277,7 +277,7 @@ vrefn refnsrc 0 0.5
 rrefp refpsrc refp 50
 rrefn refnsrc refn 50
 xrefs vdd 0 refp refn vcm refs
-xbias vdd 0 vbn vbp vbcn vbcp bias
+xbias vdd 0 vcm vbn vbp vbcn vbcp vbref bias
 
 * phase lines held"
     foreach line {ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb} {
@@ -318,10 +318,10 @@ lsn$k o${k}n vg${k}n 1g
 
 * INT$k common-mode servo
 * The sense capacitors have no DC path, so cmc$k is set to the output common
-* mode less vcm plus vbn, the level that the refresh capacitors hold.
+* mode less vcm plus vbref, the level that the refresh capacitors hold.
 ecmp$k cmp$k 0 o${k}p 0 0.5
 ecmn$k cmo$k cmp$k o${k}n 0 0.5
-ecmr$k cmx$k cmo$k vbn vcm 1
+ecmr$k cmx$k cmo$k vbref vcm 1
 lcm$k cmx$k cmc$k 1g
 .nodeset v(o${k}p)=0.9 v(o${k}n)=0.9 v(vg${k}p)=0.9 v(vg${k}n)=0.9 v(cmc$k)=0.72"
     }
@@ -375,13 +375,13 @@ vdd vdd 0 {vdd}"
     foreach {copy offset} {mid 0 swing 0.35} {
         puts $channel "
 * outputs $offset V off mid-rail
-xbias_$copy vdd 0 vbn_$copy vbp_$copy vbcn_$copy vbcp_$copy bias
 vcm_$copy vcm_$copy 0 0.9
+xbias_$copy vdd 0 vcm_$copy vbn_$copy vbp_$copy vbcn_$copy vbcp_$copy vbref_$copy bias
 xota_$copy vdd 0 inp_$copy inn_$copy op_$copy on_$copy cmc_$copy vbn_$copy vbp_$copy vbcn_$copy vbcp_$copy ota
-xcmfb_$copy vdd 0 op_$copy on_$copy cmc_$copy vcm_$copy vbn_$copy vdd 0 0 vdd cmfb
+xcmfb_$copy vdd 0 op_$copy on_$copy cmc_$copy vcm_$copy vbref_$copy vdd 0 0 vdd cmfb
 ecmp_$copy cmp_$copy 0 op_$copy 0 0.5
 ecmn_$copy cmo_$copy cmp_$copy on_$copy 0 0.5
-ecmr_$copy cmx_$copy cmo_$copy vbn_$copy vcm_$copy 1
+ecmr_$copy cmx_$copy cmo_$copy vbref_$copy vcm_$copy 1
 lcm_$copy cmx_$copy cmc_$copy 1g
 vsp_$copy op_$copy fbn_$copy $offset
 vsn_$copy fbp_$copy on_$copy $offset

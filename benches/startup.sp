@@ -24,7 +24,7 @@ xphases vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phases
 * the operating point at ss_cold and -40 C found 1.5 uA instead of 63 uA on
 * the drawn core, so the start-up node and the core's resistor are set too.
 vbsense vdd vddbias 0
-xbias vddbias 0 vbn vbp vbcn vbcp bias
+xbias vddbias 0 vcm vbn vbp vbcn vbcp vbref bias
 .nodeset v(xbias.ng)=0.65 v(xbias.pg)={vdd-0.8} v(xbias.start)=0 v(xbias.rcore)=0.075
 
 * resonator with the sampler and a mid-scale DAC on its input
@@ -32,7 +32,7 @@ rinp inp vcm 1.5k
 rinn inn vcm 1.5k
 xsampler vdd 0 inp inn vg1p vg1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 sampler
 xdac vdd 0 0 0 0 0 vdd vdd vdd vdd 0 0 refp refn vcm vg1p vg1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dac
-xres vdd 0 vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 vbn vbp vbcn vbcp resonator
+xres vdd 0 vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 vbn vbp vbcn vbcp vbref resonator
 
 * quantizer input and its wire
 cqp o2p 0 65f

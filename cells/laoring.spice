@@ -3,7 +3,7 @@
 
 * references and bias
 xrefs vdd vss refp refn vcm refs
-xbias vdd vss vbn vbp vbcn vbcp bias
+xbias vdd vss vcm vbn vbp vbcn vbcp vbref bias
 
 * clock phases
 xphases vdd vss clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phases
@@ -24,7 +24,7 @@ xkickp2 kick_on kickb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 
 * loop
 xsampler vdd vss inp inn vg1p vg1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb test_on sampler
-xresonator vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb reset_on vbn vbp vbcn vbcp resonator
+xresonator vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb reset_on vbn vbp vbcn vbcp vbref resonator
 xquantizer vdd vss o2p o2n refp refn ph1 q8 q7 q6 q5 q4 q3 q2 q1 quantizer
 xdac vdd vss q8 q7 q6 q5 q4 q3 q2 q1 test_on kick_on refp refn vcm vg1p vg1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dac
 

@@ -1,6 +1,6 @@
 * Resonator core
 
-.subckt resonator vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst vbn vbp vbcn vbcp
+.subckt resonator vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst vbn vbp vbcn vbcp vbref
 
 * reset polarity
 xrstinvn int_rstb int_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives four small gates
@@ -8,7 +8,7 @@ xrstinvp int_rstb int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 
 * first integrator
 xota1 vdd vss vg1n vg1p o1p o1n cmc1 vbn vbp vbcn vbcp ota
-xcmfb1 vdd vss o1p o1n cmc1 vcm vbn ph1 ph1b ph2 ph2b cmfb
+xcmfb1 vdd vss o1p o1n cmc1 vcm vbref ph1 ph1b ph2 ph2b cmfb
 * Cf1, 16 units
 xcf1p_1 vg1p o1p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcf1p_2 vg1p o1p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -110,7 +110,7 @@ xs2gnp vg2n ph2eb t2n vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as
 
 * second integrator
 xota2 vdd vss vg2n vg2p o2p o2n cmc2 vbn vbp vbcn vbcp ota
-xcmfb2 vdd vss o2p o2n cmc2 vcm vbn ph1 ph1b ph2 ph2b cmfb
+xcmfb2 vdd vss o2p o2n cmc2 vcm vbref ph1 ph1b ph2 ph2b cmfb
 * Cf2, 8 units
 xcf2p_1 vg2p o2p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcf2p_2 vg2p o2p sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -180,8 +180,12 @@ in the last column, listed with their results in the README's table of results.
        Cf1, and 20 pF from vg1 to vcm raised INT1's common-mode loop gain at
        tt and -40 C from 20.0 to 40.9 dB. Shorter controlled sinks raised
        the gain to 24.0 to 27.2 dB but moved the output common mode by up to
-       56 mV, and were taken back (note on the common-mode loop gain). Open:
-       the two rows stand in signoff/pending.
+       56 mV while cmc was refreshed to vbn. The CMFB now refreshes to
+       vbref, which a replica of one OTA half in the bias cell makes, and 10
+       of the 13 sink units, at l=0.35 um, are under its control. On the
+       extracted core the hold setups' common-mode loops then read 25.1 to
+       30.8 dB at 1 kHz, with margins of 86.3 to 90.4 degrees, at tt, ss_cold
+       and ff_hot at -40 C and 125 C (note on the common-mode loop gain).
    * - CR4
      - The start-up bench passes a bias that never starts, because it only
        asks when each trace stops moving.
@@ -238,7 +242,12 @@ in the last column, listed with their results in the README's table of results.
        falling staircases.
      - The quantizer bench does so. Nominal runs read 0.10 (tt), 0.35
        (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold.
-       The comparator is unchanged and still open.
+       The comparator is unchanged. The CMFB's replica reference has since
+       brought the start-up bench's output common modes to within 3.7 mV of
+       vcm at ss_cold (16.1 mV before) and within 11.9 mV at tt and ff_hot,
+       at -40 C and 125 C (schematic). The modulator and quantizer benches
+       have not been run again at the new common modes, so the row is still
+       open.
    * - CR9
      - Slow-hot and fast-cold crossings are never simulated.
      - medium

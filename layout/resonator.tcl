@@ -432,13 +432,13 @@ set ota_devices {
     {draw_mos xsrcp sky130_fd_pr__pfet_01v8 foldp vbp vdd vdd 600 1.5 30}
     {draw_mos xcaspp sky130_fd_pr__pfet_01v8 outp vbcp foldp vdd 143 0.5 26}
     {draw_mos xcasnp sky130_fd_pr__nfet_01v8 outp vbcn sinkp vss 65 1 13}
-    {draw_mos xsinkcp sky130_fd_pr__nfet_01v8 sinkp cmc vss vss 36 1 6}
-    {draw_mos xsinkbp sky130_fd_pr__nfet_01v8 sinkp vbn vss vss 42 1 7}
+    {draw_mos xsinkcp sky130_fd_pr__nfet_01v8 sinkp cmc vss vss 42 0.35 10}
+    {draw_mos xsinkbp sky130_fd_pr__nfet_01v8 sinkp vbn vss vss 18 1 3}
     {draw_mos xinp sky130_fd_pr__nfet_01v8_lvt foldn inp tail vss 80 0.5 10}
     {draw_mos xtail sky130_fd_pr__nfet_01v8 tail vbn vss vss 204 1 34}
     {draw_mos xinn sky130_fd_pr__nfet_01v8_lvt foldp inn tail vss 80 0.5 10}
-    {draw_mos xsinkbn sky130_fd_pr__nfet_01v8 sinkn vbn vss vss 42 1 7}
-    {draw_mos xsinkcn sky130_fd_pr__nfet_01v8 sinkn cmc vss vss 36 1 6}
+    {draw_mos xsinkbn sky130_fd_pr__nfet_01v8 sinkn vbn vss vss 18 1 3}
+    {draw_mos xsinkcn sky130_fd_pr__nfet_01v8 sinkn cmc vss vss 42 0.35 10}
     {draw_mos xcasnn sky130_fd_pr__nfet_01v8 outn vbcn sinkn vss 65 1 13}
     {draw_mos xcaspn sky130_fd_pr__pfet_01v8 outn vbcp foldn vdd 143 0.5 26}
     {draw_mos xsrcn sky130_fd_pr__pfet_01v8 foldn vbp vdd vdd 600 1.5 30}
@@ -482,7 +482,7 @@ proc ota_map {inp inn outp outn cmc} {
         vbn vbn vbp vbp vbcn vbcn vbcp vbcp]
 }
 proc cmfb_map {outp outn cmc} {
-    return [dict create vdd vdd vss vss outp $outp outn $outn cmc $cmc vcm vcm vbref vbn \
+    return [dict create vdd vdd vss vss outp $outp outn $outn cmc $cmc vcm vcm vbref vbref \
         ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b]
 }
 
@@ -706,7 +706,7 @@ set ring_row [expr {$rows + 1}]
 # spacing added about 16 fF to M.
 set order {
     vss vdd int_rst int_rstb ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd
-    vbn vbp vbcn vbcp cmc1 cmc2 vss
+    vbn vbp vbcn vbcp vbref cmc1 cmc2 vss
     d1p d1n z2p z2n vcm vss
     o1p vss o1n vss b2p vss b2n vss
     o2p vss o2n vss bap vss ban vss bcp vss bcn vss
@@ -879,7 +879,7 @@ lassign [draw_bundle $order $row_exits $array_exits $bundle_bottom] bundle_top p
 # Shield each pair of neighbouring risers of unrelated nets
 # Two bare risers side by side from the switch row coupled about 4 fF,
 # which across Cf1 or Cf2 moves the ring by about 0.4 %.
-set quiet {vss vdd vcm vbn vbp vbcn vbcp}
+set quiet {vss vdd vcm vbn vbp vbcn vbcp vbref}
 set risers [lsort -real -index 1 $row_exits]
 set shield_y [tcl::mathfunc::min {*}[dict get $placed vss]]
 set shields 0
@@ -901,7 +901,7 @@ foreach x $row_gaps {
 puts "layout: $shields riser shields"
 
 # Label ports and probed nets on their tracks
-set ports {vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst vbn vbp vbcn vbcp}
+set ports {vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst vbn vbp vbcn vbcp vbref}
 set probes {vg2p vg2n mp mn cmc1 cmc2}
 foreach net [concat $ports $probes] {
     set y [lindex [dict get $placed $net] 0]

@@ -215,7 +215,7 @@ on the same loaded machine.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| bias | vdd vss vbn vbp vbcn vbcp | constant-gm bias with res_high_po and a start-up branch |
+| bias | vdd vss vcm vbn vbp vbcn vbcp vbref | constant-gm bias with res_high_po, a start-up branch and a replica of one OTA half for the CMFB's vbref |
 | ota | vdd vss inp inn outp outn cmc vbn vbp vbcn vbcp | folded cascode with an LVT NMOS input pair |
 | cmfb | vdd vss outp outn cmc vcm vbref ph1 ph1b ph2 ph2b | switched-capacitor common-mode feedback |
 | resonator | vdd vss vg1p vg1n o1p o1n o2p o2n vcm, phases, int_rst, biases | INT1, INT2, the C2 branch, the T-structure and the reset switches |
