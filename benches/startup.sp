@@ -26,6 +26,10 @@ xphases vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phases
 vbsense vdd vddbias 0
 xbias vddbias 0 vcm vbn vbp vbcn vbcp vbref bias
 .nodeset v(xbias.ng)=0.65 v(xbias.pg)={vdd-0.8} v(xbias.start)=0 v(xbias.rcore)=0.075
+* Set vbref and both cmc nodes too. Without them the operating point at
+* ss_cold and -40 C on the drawn core fell back to a transient one at -4.3 uA
+* once the replica fed vbref.
+.nodeset v(vbref)=0.8 v(xres.cmc1)=0.8 v(xres.cmc2)=0.8
 
 * resonator with the sampler and a mid-scale DAC on its input
 rinp inp vcm 1.5k

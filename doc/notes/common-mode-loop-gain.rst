@@ -15,16 +15,19 @@ Cause
   units of w=6 um and l=1 um, about 0.4 pF, so only about a third of the
   output's movement reached the sinks. In the hold setup vg1 follows o1
   through Cf1, so the input pair's tail node follows the output's common
-  mode too. The tail's output conductance then works against the sinks, and
-  the loop through cmc reads about 10 dB less than in the integrating setup.
+  mode too, and the loop through cmc reads about 10 dB less than in the
+  integrating setup. The tail's output conductance, which then works
+  against the sinks, is the likely reason.
 
   The output common-mode error came from the refresh level. The CMFB
   refreshes cmc to vbref, which was vbn, the gate of one l=1 unit in the
   bias cell. The OTA's source, tail and sink units do not carry exactly the
-  reference's current, because the kit's models are binned by total width
-  and the bias cell's 6 um units sit in another bin than the OTA's wide
-  devices. At vbn the controlled sinks carried the wrong share, and the
-  outputs settled where the CMFB made up the difference.
+  reference's current, because the kit's models depend on a device's total
+  width, through their bins (the widest of which starts at 7 um) and a
+  width term. At tt and -40 C an OTA tail unit carried about 5 % more than
+  the bias cell's 6 um reference unit. At vbn the controlled sinks carried
+  the wrong share, and the outputs settled where the CMFB made up the
+  difference.
 
 First attempt
   The controlled sink units were halved in length and width (w=3 um,
@@ -42,7 +45,7 @@ Fix
   7 um wide, so that each sits in the same model bin as its OTA
   counterpart. A first replica with single 6 um and 3 um sinks still left
   the outputs 4 to 17 mV low in a DC fixture with an ideal servo, because
-  one controlled finger alone carried 21 % less than a finger of the OTA's
+  one controlled finger alone carried 17 % less than a finger of the OTA's
   six-finger device at the same gate voltage.
 
   With vbref free of the systematic error, more of the sink can be put
@@ -50,8 +53,8 @@ Fix
   l=0.35 um a finger (W/L 12 against 6 before), and 3 stay fixed at vbn.
   l=0.25 um gave about 1.3 dB more, but the kit's generator staggers the
   gate contacts of such a device above and below, which the layout script's
-  gate strap does not handle. The replica adds 225 uA to the bias cell and a
-  port vbref (and vcm) to the bias cell, the resonator and the modulator.
+  gate strap does not handle. The replica draws about 225 uA, and it adds
+  the ports vcm and vbref to the bias cell and vbref to the resonator.
 
 Measured effect
   Loop gain of the hold setups' common-mode loops at 1 kHz, lower of INT1
@@ -136,9 +139,20 @@ Measured effect
   their value at time 0, where vcm is not at 0.9 V. That is the likely
   reason, which was not traced further.
 
+  On the extracted core the bench read 3.3 mV at tt and -40 C, 1.5 mV at
+  tt and 125 C and 3.7 mV at ff_hot and -40 C.
+
+  At ss_cold and -40 C on the extracted core the bench's own operating point
+  then failed gmin and source stepping and fell back to a transient one with
+  the bias at -4.3 uA, so bias_error_pct read 100 %. Node sets on vbref,
+  cmc1 and cmc2 (0.8 V) bring it to 213.7 uA by gmin stepping there, and
+  leave it at 251.0 uA at tt and -40 C (operating point alone, extracted
+  core).
+
 Still open
-  At -40 C INT1's output common mode still ends 10.6 mV (tt) and 11.9 mV
-  (ff_hot) above vcm, while INT2's ends within 3.3 mV. A DC fixture with an
+  On the schematic at -40 C INT1's output common mode still ends 10.6 mV
+  (tt) and 11.9 mV (ff_hot) above vcm, while INT2's ends within 3.3 mV,
+  against the aim of 10 mV. A DC fixture with an
   ideal servo puts both within 1.1 mV at every case, so the rest is
   dynamic. At tt and -40 C, o1's common mode sat 3 mV above vcm at the end
   of phase 1 and 12.6 mV above it in phase 2, INT1's hold phase, while
