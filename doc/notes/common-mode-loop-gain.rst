@@ -147,7 +147,8 @@ Measured effect
   the bias at -4.3 uA, so bias_error_pct read 100 %. Node sets on vbref,
   cmc1 and cmc2 (0.8 V) bring it to 213.7 uA by gmin stepping there, and
   leave it at 251.0 uA at tt and -40 C (operating point alone, extracted
-  core).
+  core). The whole bench at ss_cold and -40 C on the extracted core then
+  read bias_error_pct 1.27 %, cm_error_mv 0.8 mV and settle_us 2.17 us.
 
 Still open
   On the schematic at -40 C INT1's output common mode still ends 10.6 mV
