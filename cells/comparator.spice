@@ -1,26 +1,16 @@
 * Comparator with reference pair
-.subckt comparator vdd vss inp inn refp refn clk vbias q
+.subckt comparator vdd vss inp inn refp refn clk q
 
 * preamplifier
-* Each input pairs with the tap on its own side, on a tail of its own, so a
-* common-mode difference between o2 and the taps cancels between the pairs.
-* Native devices leave the lower tail 0.4 V of headroom with its gates near
-* 0.5 V.
-xinp stage_n inp tail_a vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 18 um2 for 2 mV Vth sigma, longest native bin
-xrefp stage_p refp tail_a vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
-xinn stage_p inn tail_b vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
-xrefn stage_n refn tail_b vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
-xtaila tail_a vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA, long for a current flat from 0.4 to 1.2 V on the tail
-xtailb tail_b vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtaila
-xloadn vdd stage_n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, 0.25 V drop keeps the upper pair saturated at ff_hot
-xloadp vdd stage_p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ matches xloadn
-
-* stage capacitors
-* The strobe kicks the stage nodes through the latch's input devices, and a
-* kicked stage node drops the conducting input device into triode, where its
-* channel couples to o2 and the taps. These more than halve that kick.
-xcstagen vdd stage_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
-xcstagep vdd stage_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcstagen
+* The two input pairs sit in a static stage ahead of the latch, because a
+* StrongARM driven from o2 directly kicked o2p by 210 mV at the strobe.
+xinp stage_n inp common vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 um2 for 4.6 mV offset sigma, LVT for the 0.5 V tap at ss_cold
+xrefn stage_n refn common vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
+xinn stage_p inn common vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
+xrefp stage_p refp common vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
+xtail common vss vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm tail, about 15 uA
+xloadn vdd stage_n vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kohm, gain near 4 with 3 ns settling
+xloadp vdd stage_p vss sky130_fd_pr__res_high_po w=0.35 l=59 $ matches xloadn
 
 * strobed latch
 xstrobe tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resolves 0.1 mV in 3 ns at ss_cold
@@ -54,8 +44,7 @@ xbufp q heldb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xbufn q heldb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 ns into 20 fF and wire at ss_cold
 
 * wire loads
-cwtaila tail_a vss 2f $ estimated wire
-cwtailb tail_b vss 2f $ estimated wire
+cwcommon common vss 2f $ estimated wire
 cwstagen stage_n vss 2f $ estimated wire
 cwstagep stage_p vss 2f $ estimated wire
 .ends comparator

@@ -35,27 +35,20 @@ xclkn1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xclkp2 strobe clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 ns edge into 8 comparators
 xclkn2 strobe clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 ns edge into 8 comparators
 
-* comparator tail bias
-* The comparators' load resistors track xbiasr, so their drop does not follow
-* the resistor corner.
-xbiasr vdd vbias vss sky130_fd_pr__res_high_po w=0.35 l=130 $ 130 kohm, 8 uA at tt
-xbiasn vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the comparator tails
-
 * comparators
 * Comparator k decides (o2p - o2n) > (refp - refn), so its tap pair is
 * (vcm + t_k/2, vcm - t_k/2), swapped below mid-scale.
-x1 vdd vss o2p o2n tap_n350 tap_p350 strobe vbias q1 comparator
-x2 vdd vss o2p o2n tap_n250 tap_p250 strobe vbias q2 comparator
-x3 vdd vss o2p o2n tap_n150 tap_p150 strobe vbias q3 comparator
-x4 vdd vss o2p o2n tap_n050 tap_p050 strobe vbias q4 comparator
-x5 vdd vss o2p o2n tap_p050 tap_n050 strobe vbias q5 comparator
-x6 vdd vss o2p o2n tap_p150 tap_n150 strobe vbias q6 comparator
-x7 vdd vss o2p o2n tap_p250 tap_n250 strobe vbias q7 comparator
-x8 vdd vss o2p o2n tap_p350 tap_n350 strobe vbias q8 comparator
+x1 vdd vss o2p o2n tap_n350 tap_p350 strobe q1 comparator
+x2 vdd vss o2p o2n tap_n250 tap_p250 strobe q2 comparator
+x3 vdd vss o2p o2n tap_n150 tap_p150 strobe q3 comparator
+x4 vdd vss o2p o2n tap_n050 tap_p050 strobe q4 comparator
+x5 vdd vss o2p o2n tap_p050 tap_n050 strobe q5 comparator
+x6 vdd vss o2p o2n tap_p150 tap_n150 strobe q6 comparator
+x7 vdd vss o2p o2n tap_p250 tap_n250 strobe q7 comparator
+x8 vdd vss o2p o2n tap_p350 tap_n350 strobe q8 comparator
 
 * wire loads
 cwclkb clkb vss 2f $ estimated wire
-cwvbias vbias vss 20f $ estimated wire
 cwstrobe strobe vss 40f $ estimated wire
 cwo2p o2p vss 20f $ estimated wire
 cwo2n o2n vss 20f $ estimated wire

@@ -238,7 +238,10 @@ in the last column, listed with their results in the README's table of results.
        falling staircases.
      - The quantizer bench does so. Nominal runs read 0.10 (tt), 0.35
        (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold.
-       The comparator is unchanged and still open.
+       A comparator with split native pairs on current-source tails read
+       0.00, 0.00 and 0.10 LSB and moved under 0.06 mV per mV, but decided
+       wrongly in the modulator bench at trtol=20 and was not kept (note on
+       the comparator's common mode). Still open.
    * - CR9
      - Slow-hot and fast-cold crossings are never simulated.
      - medium

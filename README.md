@@ -221,8 +221,8 @@ on the same loaded machine.
 | resonator | vdd vss vg1p vg1n o1p o1n o2p o2n vcm, phases, int_rst, biases | INT1, INT2, the C2 branch, the T-structure and the reset switches |
 | sampler | vdd vss inp inn vg1p vg1n vcm, phases, test_en | C1 with bottom-plate LVT transmission gates |
 | dac | vdd vss q8..q1 test_en kick refp refn vcm vg1p vg1n, phases | 8 Cd units a side, drivers and the test mux |
-| comparator | vdd vss inp inn refp refn clk vbias q | resistor-loaded preamplifier of two native pairs on current-source tails, StrongARM latch and SR hold latch |
-| quantizer | vdd vss o2p o2n refp refn clk q8..q1 | 16-segment res_high_po ladder, the comparators' tail bias and 8 comparators |
+| comparator | vdd vss inp inn refp refn clk q | resistor-loaded preamplifier, StrongARM latch and SR hold latch |
+| quantizer | vdd vss o2p o2n refp refn clk q8..q1 | 16-segment res_high_po ladder and 8 comparators |
 | phases | vdd vss clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb | non-overlapping phase generator with early phases |
 | refs | vdd vss refp refn vcm | reference decoupling and the vcm divider |
 | laoring | vdd vss inp inn refp refn clk test_en int_rst kick q8..q1 | top level with the test-mode input buffers |
