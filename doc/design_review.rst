@@ -242,12 +242,14 @@ in the last column, listed with their results in the README's table of results.
        falling staircases.
      - The quantizer bench does so. Nominal runs read 0.10 (tt), 0.35
        (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold.
-       The comparator is unchanged. The CMFB's replica reference has since
+       A comparator with split native pairs on current-source tails read 0.00,
+       0.00 and 0.10 LSB and moved under 0.06 mV per mV, but decided wrongly
+       in the modulator bench at trtol=20 and was not kept (note on the
+       comparator's common mode). The CMFB's replica reference has since
        brought the start-up bench's output common modes to within 3.7 mV of
-       vcm at ss_cold (16.1 mV before) and within 11.9 mV at tt and ff_hot,
-       at -40 C and 125 C (schematic). The modulator and quantizer benches
-       have not been run again at the new common modes, so the row is still
-       open.
+       vcm at ss_cold (16.1 mV before) and within 11.9 mV at tt and ff_hot, at
+       -40 C and 125 C (schematic). The modulator and quantizer benches have
+       not been run again at the new common modes, so the row is still open.
    * - CR9
      - Slow-hot and fast-cold crossings are never simulated.
      - medium
