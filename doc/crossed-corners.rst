@@ -78,7 +78,7 @@ Results
      - 1.67 / 1.28
    * - testmode, code and code_error
      - -4 (2.985 MHz), 0.05
-     - did not finish
+     - 1 (3.00375 MHz), -0.104
      - not run
      - not run
      - not run
@@ -93,7 +93,19 @@ The test-mode and modulator runs at fast and cold did not finish within
 their benches' 60 and 90 minutes: the modulator and a first test-mode run
 shared the machine at low priority, and a second test-mode run at normal
 priority shared it with a CI run. At slow and hot the test-mode run took
-29 minutes at low priority. These two are not yet judged at fast and cold.
+29 minutes at low priority.
+
+The fast and cold test-mode run was therefore repeated later on the drawn
+core of commit da86f1b. signoff wrote its deck (``signoff sim
+signoff/laoring.toml testmode --corner ff_hot --at temp=-40``), which again
+stopped at the bench's 60 minutes, and the same deck was then run to its end
+with ngspice directly, single-threaded, and read with the bench's own post.
+It took 3,525 s of CPU, against about 1,400 s of wall time at tt in CI, and
+printed code 1 (3.00375 MHz), f_ring_acquired 3.0041 MHz, code_error -0.104
+and code_glitches 0, so test_code and code_error are met there. At that
+corner the ring bench alone also took 606 s of CPU against 241 s at tt and
+125 C: the cold, fast devices make ngspice take many more time points. The
+modulator at fast and cold is not yet judged.
 
 Every run that finished printed code_glitches 0, and none stopped working. The ring at
 slow and hot sat at 2.9850 MHz, on the edge of its 2.985 MHz limit, because
