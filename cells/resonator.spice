@@ -141,11 +141,7 @@ xrz2p o2p z2p vss sky130_fd_pr__res_high_po w=1.41 l=1 $ about 500 Ohm, zero nea
 xrz2n o2n z2n vss sky130_fd_pr__res_high_po w=1.41 l=1 $ about 500 Ohm, zero near the hold crossover
 
 * T-structure from o2p into vg1n
-* Ca, 38 units
-* The extracted ring is centred by the triple (Ca, Cb, Cc). Nominal rings of
-* the extracted core at tt, ss_cold and ff_hot: (38, 9, 37) 3.0064, 2.9956
-* and 2.9964 MHz; (37, 8, 37) 3.0009, 2.9914 and 2.9905 MHz; (36, 7, 37)
-* 2.9951 MHz at tt. The chosen triple sits mid-window over the corners.
+* Ca, 39 units
 xcap_1 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_2 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_3 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -184,7 +180,12 @@ xcap_35 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_36 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_37 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_38 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cb, 9 units, about 0.75 % of ring a unit
+xcap_39 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* The extracted ring is centred by the triple (Ca, Cb, Cc). Nominal rings of
+* the extracted core at tt, ss_cold and ff_hot: (38, 9, 37) 3.0064, 2.9956
+* and 2.9964 MHz; (37, 8, 37) 3.0009, 2.9914 and 2.9905 MHz; (36, 7, 37)
+* 2.9951 MHz at tt. The chosen triple sits mid-window over the corners.
+* Cb, 10 units, about 0.75 % of ring a unit
 xcbp_1 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_2 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_3 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -194,6 +195,7 @@ xcbp_6 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_7 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_8 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_9 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcbp_10 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Cc, 37 units
 xccp_1 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_2 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -244,7 +246,7 @@ xsmpn mp ph2e vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.
 xsmpp mp ph2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 3.2 ns into 6.1 pF at ss_cold, small for Cp
 
 * T-structure from o2n into vg1p
-* Ca, 38 units
+* Ca, 39 units
 xcan_1 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_2 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_3 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -283,7 +285,8 @@ xcan_35 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_36 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_37 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_38 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cb, 9 units, about 0.75 % of ring a unit
+xcan_39 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* Cb, 10 units, about 0.75 % of ring a unit
 xcbn_1 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_2 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_3 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -293,6 +296,7 @@ xcbn_6 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_7 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_8 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_9 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcbn_10 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Cc, 37 units
 xccn_1 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn_2 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -1,8 +1,8 @@
 # Resonator core layout
 
 # T-structure unit counts, per side
-set count_a 38
-set count_b 9
+set count_a 39
+set count_b 10
 set count_c 37
 
 set root [file normalize [file join [file dirname [info script]] ..]]
