@@ -186,6 +186,9 @@ in the last column, listed with their results in the README's table of results.
        extracted core the hold setups' common-mode loops then read 25.1 to
        30.8 dB at 1 kHz, with margins of 86.3 to 90.4 degrees, at tt, ss_cold
        and ff_hot at -40 C and 125 C (note on the common-mode loop gain).
+       The shorter sinks lowered the ring at ss_cold by 2 to 3 kHz, so the
+       core was recentred on (Ca, Cb, Cc) = (39, 10, 37) (note on the ring
+       lowered by the short sinks).
    * - CR4
      - The start-up bench passes a bias that never starts, because it only
        asks when each trace stops moving.

@@ -34,13 +34,13 @@ from a model yet. Rows marked open are in `signoff/pending`.
 | SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 49.6 dB | extracted core | met |
 | SNDR, every corner (sndr_tran) | >= 44 dB | 49.6 (tt), 51.6 (ss_cold), 47.3 (ff_hot) dB | extracted core | met |
 | Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | extracted core | met |
-| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0034 to 3.0091 (tt), 2.9853 to 3.0101 (ss_cold), 2.9931 to 2.9988 (ff_hot) MHz | extracted core | met |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0034 to 3.0091 (tt), 2.9853 to 3.0101 (ss_cold), 2.9931 to 2.9988 (ff_hot) MHz; after the short sinks and the recentring, 2.9870 to 3.0122 MHz in samples 1 to 14 at ss_cold (ring bench, extracted core of commit 3e00fd3, outside CI) | extracted core | met |
 | Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9856 MHz | extracted core | met |
 | Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.10 (tt), 0.35 (ss_cold), 0.20 to 0.35 (ff_hot) LSB | schematic | open |
 | Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 71.4 to 78.7, INT2 73.2 to 78.7 deg | extracted core | met |
-| Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | refused (0) at 125 C and for INT1 at ss_cold, where the hold setup's loop gain is 17.5 to 20 dB; 96.4 to 101.7 deg elsewhere | extracted core | open |
+| Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 86.3 to 90.4 deg, hold-setup loop gain 25.1 to 30.8 dB at 1 kHz (loop-gain bench, nominal, extracted core of commit 6fc33dd, outside CI); the CI run of 012eeec refused the loops at 125 C and INT1's at ss_cold, at 17.5 to 20 dB | extracted core | met outside CI |
 | Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 73.5 to 78.6 deg | extracted core | met |
-| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 1.03 to 1.81 us, bias within 1e-4 %, common modes within 26.7 mV, except ss_cold at -40 C, where the bench's operating point missed the running bias (see below) | extracted core | met after the fix below |
+| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 0.92 to 2.17 us, bias within 1.3 %, common modes within 3.7 mV (start-up bench, nominal, extracted core of commit 6fc33dd, outside CI) | extracted core | met outside CI |
 | Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.0075 (tt, code 2), 2.9925 (ss_cold, code -2), 2.99625 (ff_hot, code -1) MHz | extracted core | met |
 | Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | 0.20 (tt), -0.15 (ss_cold), -0.11 (ff_hot) | extracted core | met |
 | Power, tt (power) | <= 7 mW | 3.98 mW | extracted core | met |
@@ -50,17 +50,17 @@ from a model yet. Rows marked open are in `signoff/pending`.
 | SNDR and SFDR of the model, model agreement | see the specification | not built | model | open |
 | Logic reset test, logic flow | see the specification | not built | logic | open |
 
-That CI run ended with SIGNOFF FAIL for signoff/laoring.toml and SIGNOFF PASS
-for signoff/resonator.toml, and the tests gave 53 passed. The failure was the
-start-up bench at ss_cold and -40 C: its operating point fell back to a
-transient one at 1.5 uA, so it printed no settle_us and a bias error of
-4059.5 %, and the planted start-up fault could not be judged against a row that
-already failed. Commit e2b2c6d sets more node sets in that bench (the note
-"Start-up reference lost at ss_cold and -40 C"). The whole CI was not run again
-after it. The start-up bench alone was run on it with `signoff sim` at every
-corner and temperature, and with the fault applied at tt, as that note gives.
-signoff's own fault check was not run on it, because it first runs the whole
-specification clean.
+That CI run ended with SIGNOFF FAIL for signoff/laoring.toml, because the
+start-up bench's operating point at ss_cold and -40 C fell back to a transient
+one (note "Start-up reference lost at ss_cold and -40 C"), and SIGNOFF PASS for
+signoff/resonator.toml. The CI run of commit da86f1b, which holds the fix,
+passed in 6,924 s.
+
+Since then the CMFB refreshes to a replica of one OTA half, with 10 of the
+13 sink units short and under its control (note on the common-mode loop gain),
+and the ring was recentred on (Ca, Cb, Cc) = (39, 10, 37) (note on the ring
+lowered by the short sinks). Rows that name a run outside CI were measured on
+that circuit. The other figures are from the circuit before it.
 
 ## Running it
 
@@ -202,7 +202,7 @@ amplifiers sit beside the array.
 `signoff/resonator.toml` judges the drawn core alone: DRC, LVS, extraction
 (capacitance only) and the row pm_int2_dm_core on the loop-gain bench, with a
 planted layout fault that LVS must catch. Its run passed with an area of
-272,970 um2 (`signoff run signoff/resonator.toml` on commit 24c0497, outside
+268,680 um2 (`signoff run signoff/resonator.toml` on commit 3e00fd3, outside
 CI). In `signoff/laoring.toml` the core has its layout, so every bench
 simulates the extracted core. Magic writes every finger of a transistor as its
 own device, 590 in all, and `scripts/merge_fingers.tcl` writes them back as the
