@@ -244,15 +244,18 @@ in the last column, listed with their results in the README's table of results.
      - Measure each threshold at the loop's common-mode extremes on rising and
        falling staircases.
      - The quantizer bench does so. Nominal runs read 0.10 (tt), 0.35
-       (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold.
-       A comparator with split native pairs on current-source tails read 0.00,
+       (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold. A
+       comparator with split native pairs on current-source tails read 0.00,
        0.00 and 0.10 LSB and moved under 0.06 mV per mV, but decided wrongly
        in the modulator bench at trtol=20 and was not kept (note on the
        comparator's common mode). The CMFB's replica reference has since
        brought the start-up bench's output common modes to within 3.7 mV of
        vcm at ss_cold (16.1 mV before) and within 11.9 mV at tt and ff_hot, at
-       -40 C and 125 C (schematic). The modulator and quantizer benches have
-       not been run again at the new common modes, so the row is still open.
+       -40 C and 125 C (schematic). The modulator bench now prints o2's common
+       mode at the strobe, which in the CI run of 95ecc80 spanned 882 to 934
+       mV and followed J; at those common modes the quantizer bench read 0.35,
+       0.20 and 0.35 LSB at tt, ss_cold and ff_hot, so the row misses at every
+       corner.
    * - CR9
      - Slow-hot and fast-cold crossings are never simulated.
      - medium

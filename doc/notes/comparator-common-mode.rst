@@ -156,3 +156,13 @@ Failure in the loop
   ss_cold, and a comparator that removes it must also decide correctly in
   the modulator bench at trtol=20 or come with new settings proven by
   code_glitches at tt, ss_cold and ff_hot.
+
+Common modes at the strobe
+  The modulator bench now reads o2's common mode on the rise of phase 1,
+  where the quantizer strobes, rather than at the end of phase 2. With the
+  CMFB's replica reference the CI run of commit 95ecc80 read 884.7 to
+  925.5 mV at tt, 882.2 to 919.6 mV at ss_cold and 885.9 to 933.2 mV at
+  ff_hot. The spread follows J, about 20 mV either way, so it comes from the
+  loop's swing and not from a fixed offset. At these common modes the
+  quantizer bench read 0.35 LSB at tt and ff_hot and 0.20 LSB at ss_cold
+  (nominal, outside CI), so threshold_error now misses at all three corners.

@@ -36,7 +36,7 @@ from a model yet. Rows marked open are in `signoff/pending`.
 | Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | extracted core | met |
 | Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0034 to 3.0091 (tt), 2.9853 to 3.0101 (ss_cold), 2.9931 to 2.9988 (ff_hot) MHz; after the short sinks and the recentring, 2.9870 to 3.0122 MHz in samples 1 to 14 at ss_cold (ring bench, extracted core of commit 3e00fd3, outside CI) | extracted core | met |
 | Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9856 MHz | extracted core | met |
-| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.10 (tt), 0.35 (ss_cold), 0.20 to 0.35 (ff_hot) LSB | schematic | open |
+| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.10 (tt), 0.35 (ss_cold), 0.20 to 0.35 (ff_hot) LSB at the former common modes; 0.35 (tt), 0.20 (ss_cold), 0.35 (ff_hot) LSB at the common modes of the strobe that the CI run of 95ecc80 printed (quantizer bench, nominal, outside CI) | schematic | open |
 | Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 71.4 to 78.7, INT2 73.2 to 78.7 deg | extracted core | met |
 | Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 86.3 to 90.4 deg, hold-setup loop gain 25.1 to 30.8 dB at 1 kHz (loop-gain bench, nominal, extracted core of commit 6fc33dd, outside CI); the CI run of 012eeec refused the loops at 125 C and INT1's at ss_cold, at 17.5 to 20 dB | extracted core | met outside CI |
 | Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 73.5 to 78.6 deg | extracted core | met |
