@@ -105,7 +105,9 @@ printed code 1 (3.00375 MHz), f_ring_acquired 3.0041 MHz, code_error -0.104
 and code_glitches 0, so test_code and code_error are met there. At that
 corner the ring bench alone also took 606 s of CPU against 241 s at tt and
 125 C: the cold, fast devices make ngspice take many more time points. The
-modulator at fast and cold is not yet judged.
+modulator's deck at fast and cold, run the same way at low priority beside a
+CI run, was stopped after 85 minutes of CPU short of its end, so it is not
+yet judged.
 
 Every run that finished printed code_glitches 0, and none stopped working. The ring at
 slow and hot sat at 2.9850 MHz, on the edge of its 2.985 MHz limit, because
