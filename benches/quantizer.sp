@@ -2,10 +2,10 @@ Quantizer thresholds at the loop's common modes
 .include ../cells/quantizer.spice
 
 * set the sweep
-* Each window climbs eight levels through one ideal threshold and falls back
+* Each window climbs six levels through one ideal threshold and falls back
 * over them, so every threshold is read rising and falling. The first pass
 * holds o2 at the lower common mode and the second at the upper one.
-.param period=83.333n first=20n lead=2 levels=8
+.param period=83.333n first=20n lead=2 levels=6
 .param width={2*levels-1}
 .param tstop={first+(lead+16*width)*period}
 
@@ -40,15 +40,15 @@ rclk clk_source clk 100
 
 * step the input
 * Each level holds one clock and changes a quarter period before the strobe,
-* in phase 2 as the integrator output does. A level at 50 mV, the row's
-* limit, keeps a pass from reading as a fail.
+* in phase 2 as the integrator output does. The outer levels sit at 50 mV,
+* the row's limit, so a threshold inside them passes and one outside fails.
 .func clock_index() {max(0, floor((time-first+period/4)/period))}
 .func pass() {floor((clock_index()-lead)/(8*width))}
 .func window() {floor((clock_index()-lead-8*width*pass())/width)}
 .func position() {clock_index() - lead - 8*width*pass() - width*window()}
 .func offset() {pwl(position(),
-+ 0,-0.090, 1,-0.050, 2,-0.030, 3,-0.010, 4,0.010, 5,0.030, 6,0.050, 7,0.090,
-+ 8,0.050, 9,0.030, 10,0.010, 11,-0.010, 12,-0.030, 13,-0.050, 14,-0.090)}
++ 0,-0.050, 1,-0.030, 2,-0.010, 3,0.010, 4,0.030, 5,0.050,
++ 6,0.030, 7,0.010, 8,-0.010, 9,-0.030, 10,-0.050)}
 .func level() {clock_index() < lead ? -0.9 : -0.7 + 0.2*window() + offset()}
 .func common() {cm_low() + (cm_high() - cm_low())*(pass() > 0.5)}
 bo2p o2p_source 0 v = common() + level()/2
@@ -87,11 +87,12 @@ run
 let period = 83.333e-9
 let first = 20e-9
 let lead = 2
-let levels = 8
+let levels = 6
 let width = 2*levels - 1
 * Compose misreads negative values, so shift the table by the window edge.
-compose edge_mv values 0 40 60 80 100 120 140 180
-let offsets = (edge_mv - 90)/1000
+compose edge_mv values 0 20 40 60 80 100
+let offsets = (edge_mv - 50)/1000
+let beyond = 0.01
 let half = v(vdd)[0]/2
 let errors = vector(32)
 let rising = vector(16)
@@ -117,8 +118,8 @@ while cm < 2
     let start = lead + 8*width*cm + width*(k-1)
 
     * read the climb
-    * A threshold outside its window reads as the window edge, a lower bound
-    * on its error.
+    * A threshold outside its window reads 10 mV past the window edge. That
+    * figure only says that the threshold is more than 50 mV off.
     let n = 0
     let up = -1
     while n < levels
@@ -131,10 +132,10 @@ while cm < 2
       let n = n + 1
     end
     if up < 0
-      let threshold_up = ideal + offsets[levels-1]
+      let threshold_up = ideal + offsets[levels-1] + beyond
     else
       if up = 0
-        let threshold_up = ideal + offsets[0]
+        let threshold_up = ideal + offsets[0] - beyond
       else
         let threshold_up = ideal + (offsets[up-1] + offsets[up])/2
 
@@ -164,10 +165,10 @@ while cm < 2
       let n = n + 1
     end
     if up < 0
-      let threshold_down = ideal + offsets[levels-1]
+      let threshold_down = ideal + offsets[levels-1] + beyond
     else
       if down < 0
-        let threshold_down = ideal + offsets[0]
+        let threshold_down = ideal + offsets[0] - beyond
       else
         let threshold_down = ideal + (offsets[down] + offsets[down+1])/2
       end

@@ -58,13 +58,13 @@ cq6 q6 vss 10f
 cq7 q7 vss 10f
 cq8 q8 vss 10f
 
-* Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
-* the step before it, and with longer steps the hold latches flipped there.
-* The run ends at the fit's fortieth strobe.
+* Hold the step to 1 ns. After the clock's corner ngspice steps a tenth of
+* the step before it, and with the default step the hold latches flipped
+* there. The run ends at the fit's twenty-fourth strobe.
 .options klu trtol=20
 .save v(xdut.o2p) v(xdut.o2n)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
-.tran {period/4} {51.25*period} 0 0.5n
+.tran {period/4} {35.25*period} 0 1n
 
 .control
 run

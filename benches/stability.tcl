@@ -323,7 +323,7 @@ ecmp$k cmp$k 0 o${k}p 0 0.5
 ecmn$k cmo$k cmp$k o${k}n 0 0.5
 ecmr$k cmx$k cmo$k vbref vcm 1
 lcm$k cmx$k cmc$k 1g
-.nodeset v(o${k}p)=0.9 v(o${k}n)=0.9 v(vg${k}p)=0.9 v(vg${k}n)=0.9 v(cmc$k)=0.72"
+.nodeset v(o${k}p)=0.9 v(o${k}n)=0.9 v(vg${k}p)=0.9 v(vg${k}n)=0.9 v(cmc$k)=0.8"
     }
 
     puts $channel "
@@ -395,8 +395,8 @@ clp_$copy op_$copy 0 1p
 cln_$copy on_$copy 0 1p"
     }
     puts $channel "
-.nodeset v(op_mid)=0.9 v(on_mid)=0.9 v(cmc_mid)=0.72
-.nodeset v(op_swing)=1.25 v(on_swing)=0.55 v(cmc_swing)=0.72
+.nodeset v(op_mid)=0.9 v(on_mid)=0.9 v(cmc_mid)=0.8
+.nodeset v(op_swing)=1.25 v(on_swing)=0.55 v(cmc_swing)=0.8
 
 .control
 set wr_singlescale

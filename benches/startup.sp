@@ -61,8 +61,8 @@ op
 print i(vbsense)
 
 save v(cm1s) v(cm2s) v(ibs) i(vdd) v(vcm)
-* Hold the step to 0.5 ns, as in every bench with the clocked switches.
-tran 2n 6u 0 0.5n
+* Hold the step to 1 ns, as in every bench with the clocked switches.
+tran 2n 6u 0 1n
 
 * final values over the last microsecond
 meas tran cm1_end avg v(cm1s) from=5u to=6u

@@ -30,14 +30,15 @@ ckick kick vss 20f
 
 xdut vdd vss inp inn refp refn clk test_en int_rst kick q8 q7 q6 q5 q4 q3 q2 q1 laoring
 
-* Hold the step to 0.5 ns. After the clock's corner ngspice steps a tenth of
-* the step before it, and with longer steps the hold latches flipped there.
+* Hold the step to 1 ns. After the clock's corner ngspice steps a tenth of
+* the step before it, and with the default step the hold latches flipped
+* there.
 * ngspice cuts trtol to 1 once an XSPICE device is present, which took five
 * times the time points, so xtrtol keeps it.
 .options klu trtol=20 xtrtol=20
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.o2p) v(xdut.o2n)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2) v(kick)
-.tran {period/4} {300*period} 0 0.5n
+.tran {period/4} {300*period} 0 1n
 
 .control
 run

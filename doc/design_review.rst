@@ -140,7 +140,7 @@ in the last column, listed with their results in the README's table of results.
        the record read 15.1 dB.
      - high
      - Every transient bench with the clocked switches holds its maximum step
-       to 0.5 ns. Each loop bench counts the quantizer output changes while
+       to 1 ns (0.5 ns at first). Each loop bench counts the quantizer output changes while
        phase 2 is high, and a project row holds that count at 0 at every
        corner. The quantizer bench keeps its 4 ns step, because its strobe is
        the clock source's own edge and its thresholds read the same with the
@@ -310,16 +310,22 @@ in the last column, listed with their results in the README's table of results.
        against 223 at 0.5 ns on the schematic, and read
        48.6, 54.8 and 51.4 dB with no code glitch at tt, ss_cold and ff_hot on
        the extracted core, but its CPU time on a loaded machine (4.8 to 4.9 s
-       a clock) showed no clear saving, so the 0.5 ns step stays. The aim of
-       3 s a clock stands in signoff/pending as modulator_cpu.
+       a clock) showed no clear saving at first. Counted in Newton
+       iterations, which do not depend on the machine's load, a 24-clock ring
+       run on the same extracted netlist takes 19,499 at 1 ns against 24,540
+       at 0.5 ns, and rings 0.0002 % lower, so every bench now takes 1 ns.
+       The aim of 3 s a clock stands in signoff/pending as modulator_cpu.
    * - CR13
      - At 5.9 s a clock the planned benches do not fit CI.
      - high
      - A target of 3 s a modulator clock at tt, measured alone, and a shorter
        ring bench.
-     - Open. The ring bench runs the core in test mode to its fortieth strobe
-       (51.25 clocks), with 670 MOSFETs against 778, and took 26 % less CPU
-       at tt than the former bench run beside it. The drawn core's extraction
+     - Open. The ring bench runs the core in test mode to its twenty-fourth
+       strobe (35.25 clocks), with 670 MOSFETs against 778. It ran to the
+       fortieth strobe (51.25 clocks) before, and the 61 runs of the CI run
+       of commit 95ecc80, refitted to their first 24 strobes, moved by
+       0.023 % at most. The cut core took 26 % less CPU at tt than the
+       former bench run beside it. The drawn core's extraction
        writes 590 transistor fingers, which scripts/merge_fingers.tcl merges
        back into the schematic's 140 devices, so the extracted ring bench at
        tt took 220 s of CPU where unmerged runs took 357 to 378 s. The

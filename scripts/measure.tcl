@@ -421,14 +421,18 @@ proc ::measure::at_rising {table names phase threshold} {
 
 # Report the code changes of a loop bench's run
 # The bench writes glitches.txt with phase 2 and the eight comparator outputs.
-proc ::measure::report_glitches {folder vdd} {
-    set path [file join $folder glitches.txt]
-    puts "reading $path"
+# A caller that has read the file already passes its table.
+proc ::measure::report_glitches {folder vdd {table {}}} {
+    if {$table eq ""} {
+        set path [file join $folder glitches.txt]
+        puts "reading $path"
+        set table [read_table $path]
+    }
     set names {}
     for {set bit 1} {$bit <= 8} {incr bit} {
         lappend names "v(q$bit)"
     }
-    set result [glitches [read_table $path] $names v(xdut.ph2) [expr {$vdd / 2.0}]]
+    set result [glitches $table $names v(xdut.ph2) [expr {$vdd / 2.0}]]
     if {[dict get $result count] > 0} {
         puts "code changes in phase 2 at [lrange [dict get $result times] 0 19] s"
     }

@@ -36,12 +36,13 @@ puts [format "sndr_db = %.3f" [dict get $result sndr_db]]
 puts [format "noise_dbfs = %.3f" [dict get $result noise_dbfs]]
 
 # Count code changes in phase 2
-measure::report_glitches $folder $vdd
+puts "reading [file join $folder glitches.txt]"
+set table [measure::read_table [file join $folder glitches.txt]]
+measure::report_glitches $folder $vdd $table
 
 # Read o2's common mode at the strobes
 # The quantizer strobes on the rise of phase 1. The quantizer bench takes its
 # common modes from these figures.
-set table [measure::read_table [file join $folder glitches.txt]]
 set strobes [lrange [measure::at_rising $table {v(xdut.o2p) v(xdut.o2n)} v(xdut.ph1) [expr {$vdd / 2.0}]] $settle end]
 if {[llength $strobes] < $record} {
     error "glitches.txt holds [llength $strobes] strobes after the first $settle, not $record"

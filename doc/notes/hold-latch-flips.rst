@@ -18,8 +18,8 @@ Cause
 
 Fix
   Every transient bench with the clocked switches holds its maximum step to
-  0.5 ns (``.tran`` tmax), which keeps the first step after a clock corner
-  near 0.05 ns. The modulator, test-mode, power and ring benches print
+  1 ns (``.tran`` tmax), which keeps the first step after a clock corner
+  near 0.1 ns. The benches first held it to 0.5 ns. The modulator, test-mode, power and ring benches print
   code_glitches, the number of quantizer output changes while phase 2 is
   high, and project rows hold it at 0 at every corner. The count starts when
   phase 2 first falls, because the hold latches can leave the operating point
@@ -82,3 +82,47 @@ Measured effect
   sharing the 8 cores. The test-mode bench read no glitch at any corner
   (codes 0, -2 and -2), the power bench none at tt, and the ring bench none
   at tt, where its ring moved from 3.0006 to 2.9987 MHz with the short step.
+
+Step of 1 ns
+  A 24-clock run of the ring bench's deck at tt and 125 C on the extracted
+  core, run alone with ngspice on one thread, compared the maximum steps.
+  The count of Newton iterations does not depend on what else the machine
+  runs, so it stands beside the CPU time.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Maximum step
+       - Newton iterations
+       - Time points
+       - Ring, MHz
+       - Decay a clock
+       - code_glitches
+     * - 0.5 ns
+       - 24,540
+       - 5,272
+       - 3.006074
+       - 0.998936
+       - 0
+     * - 1 ns
+       - 19,499
+       - 3,556
+       - 3.006067
+       - 0.998908
+       - 0
+     * - 2 ns
+       - 16,957
+       - 2,724
+       - 3.006342
+       - 0.998912
+       - 0
+
+  The ring moved by 0.0002 % at 1 ns and by 0.009 % at 2 ns, so the benches
+  take 1 ns. The full ring bench at tt and 125 C took 226 s of analysis at
+  1 ns against 310 s at 0.5 ns, run alone with ``signoff sim``. Device
+  evaluation takes 76 % of the analysis time, at 4.6 Newton iterations a
+  time point. Two other options, tried at 0.5 ns, moved the decay a clock
+  far more than the step did, so neither is kept. With bypass=1 the load
+  time fell by about a sixth, but the decay read 0.999341, and with
+  chgtol=1e-13 it read 0.999220.
+

@@ -121,13 +121,16 @@ The ring bench simulates the core in test mode: the resonator, phases, DAC,
 bias and references, with the quantizer as INT2's load and the sampler muted.
 The sampler stays because its top plates still switch onto vg1 in phase 1.
 Without it the ring at tt moved by +0.022 %. The run ends at the fit's
-fortieth strobe, 51.25 clocks after the start.
+twenty-fourth strobe, 35.25 clocks after the start. Refitted to the first 24
+of their 40 strobes, the 61 ring runs of the CI run of commit 95ecc80 moved by
+0.023 % at most.
 
 The quantizer bench reads each threshold at the lowest and highest o2 common
 mode that the modulator bench shows at the strobes of the corner, on a rising
-and a falling staircase of eight levels (plus or minus 10, 30, 50 and 90 mV
-about the ideal threshold). That is 242 clocks against the former 138, and
-about 60 s of CPU at tt with other runs sharing the machine.
+and a falling staircase of six levels (plus or minus 10, 30 and 50 mV about
+the ideal threshold). A threshold that lies past 50 mV, the row's limit, reads
+60 mV off. That is 178 clocks, against 242 with levels at 90 mV as well, and
+63 s at tt with four other runs sharing the machine.
 
 ### Loop-gain bench
 
@@ -169,20 +172,21 @@ and is caught by startup_bias.
 ### Simulation settings
 
 Every transient bench with the clocked switches runs the trapezoidal method at
-trtol=20 with `.tran`'s maximum step held to 0.5 ns. With the default step the
+trtol=20 with `.tran`'s maximum step held to 1 ns. With the default step the
 comparators' hold latches flipped in the first step after the clock's edge,
 while the DAC followed q, and the modulator read 15.1 dB at tt in the CI run
 of commit ef4bb43 (the design-failure note "Hold latches flipping between
 strobes" gives the runs).
 The modulator, test-mode, power and ring benches print code_glitches, the
 number of quantizer output changes while phase 2 is high, counted from the
-first fall of phase 2, and project rows hold it at 0 at every corner. The short
-step raised the modulator's CPU time from 4.3 to 4.7 s a clock in the CI run
-of commit ef4bb43 to 5.5 to 6.2 s in that of commit 33e17de.
+first fall of phase 2, and project rows hold it at 0 at every corner. The
+benches held the step to 0.5 ns at first. At 1 ns a 24-clock ring run takes a
+fifth fewer Newton iterations and rings 0.0002 % lower (the note "Hold latches
+flipping between strobes" gives the runs).
 
 The quantizer bench keeps its 4 ns step and the default trtol, because its
 strobe is the clock source's own edge and its thresholds read the same with
-the short step at every corner, at two and a half times the CPU time. The
+a 0.5 ns step at every corner, at two and a half times the CPU time. The
 test-mode bench sets xtrtol equal to trtol, since ngspice otherwise drops to
 trtol=1 once an XSPICE device is present.
 
