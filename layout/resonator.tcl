@@ -470,8 +470,12 @@ foreach {set side charge share output} {a p 1 2 outp a n 1 2 outn b p 2 1 outp b
         [list draw_mos x${stem}cmcn sky130_fd_pr__nfet_01v8_lvt $top ph$share cmc vss 1 0.35 1] \
         [list draw_mos x${stem}cmcp sky130_fd_pr__pfet_01v8_lvt $top ph${share}b cmc vdd 1 0.35 1]
 }
+
+# Keep cmc clear of both outputs, between vbref and vdd
+# Beside outp it coupled 17 fF more to outp than to outn, so the loop held a
+# weighted mean of the outputs and their common mode moved with J.
 draw_block cmfb {vdd vss outp outn cmc vcm vbref ph1 ph1b ph2 ph2b} $cmfb_devices \
-    {vss topap botap topan botan topbp botbp topbn botbn cmc outp outn vcm vbref vdd ph1 ph1b ph2 ph2b vss}
+    {vss topap botap topan botan topbp botbp topbn botbn outp outn vcm vbref cmc vdd ph1 ph1b ph2 ph2b vss}
 
 puts "layout: drawing the core's devices"
 cellname create resonator
