@@ -84,7 +84,7 @@ Results
      - not run
    * - modulator, sndr_db and code_glitches
      - 49.07 dB, 0
-     - did not finish
+     - 53.20 dB, 0
      - not run
      - not run
      - not run
@@ -106,8 +106,16 @@ and code_glitches 0, so test_code and code_error are met there. At that
 corner the ring bench alone also took 606 s of CPU against 241 s at tt and
 125 C: the cold, fast devices make ngspice take many more time points. The
 modulator's deck at fast and cold, run the same way at low priority beside a
-CI run, was stopped after 85 minutes of CPU short of its end, so it is not
-yet judged.
+CI run, was stopped after 85 minutes of CPU short of its end.
+
+The fast and cold modulator run was repeated once the benches held their step
+to 1 ns, on the drawn core of commit 45f4e3d, before the CMFB's sense track
+was moved. ``signoff sim signoff/laoring.toml modulator --corner ff_hot --at
+temp=-40`` ran in a scratch copy of the project whose modulator bench allowed
+300 minutes, at low priority beside four other runs. It took 5,004 s of CPU
+(9.65 s a clock against 3.5 s at tt) and printed sndr_db 53.20, code_glitches
+0 and o2's common mode at the strobe from 876.3 to 925.7 mV, so sndr_tran is
+met there. The run was not repeated on the core with the moved track.
 
 Every run that finished printed code_glitches 0, and none stopped working. The ring at
 slow and hot sat at 2.9850 MHz, on the edge of its 2.985 MHz limit, because

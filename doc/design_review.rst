@@ -243,30 +243,28 @@ in the last column, listed with their results in the README's table of results.
      - medium
      - Measure each threshold at the loop's common-mode extremes on rising and
        falling staircases.
-     - The quantizer bench does so. Nominal runs read 0.10 (tt), 0.35
-       (ss_cold) and 0.20 (ff_hot) LSB, so threshold_error fails at ss_cold. A
-       comparator with split native pairs on current-source tails read 0.00,
-       0.00 and 0.10 LSB and moved under 0.06 mV per mV, but decided wrongly
-       in the modulator bench at trtol=20 and was not kept (note on the
-       comparator's common mode). The CMFB's replica reference has since
-       brought the start-up bench's output common modes to within 3.7 mV of
-       vcm at ss_cold (16.1 mV before) and within 11.9 mV at tt and ff_hot, at
-       -40 C and 125 C (schematic). The modulator bench now prints o2's common
-       mode at the strobe, which in the CI run of 95ecc80 spanned 882 to 934
-       mV and followed J; at those common modes the quantizer bench read 0.35,
-       0.20 and 0.35 LSB at tt, ss_cold and ff_hot, so the row misses at every
-       corner.
+     - The quantizer bench does so, on six levels a staircase (10, 30 and
+       50 mV either side of each ideal threshold). Three comparator attempts
+       are recorded in the note on the comparator's common mode, and none
+       was kept. The modulator bench prints o2's common mode at the strobe,
+       which in the CI run of 95ecc80 spanned 882 to 934 mV and followed J at
+       about -28 mV/V. That tilt came from the drawn CMFB, whose sense node
+       ran beside outp (note "Output common mode tilted by the sense node's
+       track"). With the track moved, the modulator bench reads 898.3 to
+       911.4 mV over the three corners, and at those common modes the
+       quantizer bench reads at most 0.2 LSB at tt and ff_hot and 0.1 LSB
+       at ss_cold over 40 mismatch runs a corner, so threshold_error is met.
    * - CR9
      - Slow-hot and fast-cold crossings are never simulated.
      - medium
      - Run each block's shortest bench once at the crossed corners.
      - Run once outside CI at slow-hot, fast-cold, fast-hot at 1.71 V and
-       the two resistor and capacitor crossings, and recorded in
-       doc/crossed-corners.rst. Nothing that finished stopped working; the
-       ring at slow and hot read 2.9850 MHz, on its limit, and is kept as the
-       project row f_ring_slow_hot. The test-mode and modulator runs at fast
-       and cold did not finish within their time limits on a shared machine
-       and are still open.
+       the two resistor and capacitor crossings, and recorded in "Crossed
+       corners". Nothing stopped working. The ring at slow and hot read
+       2.9850 MHz, on its limit, and is kept as the project row
+       f_ring_slow_hot. The test-mode and modulator runs at fast and cold
+       were run to their ends later (code 1, code_error -0.104 on the core of
+       da86f1b; 53.20 dB and no code glitch on the core of 45f4e3d).
    * - CR10
      - The OTA's gain at swing is 48.6 to 55.6 dB, not 70 dB, so the ring's
        gain term reaches -1 % and spreads over corners.

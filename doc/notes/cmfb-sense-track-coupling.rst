@@ -121,8 +121,33 @@ Measured effect
   0.5 degree and 0.01 ns. The redrawn core passes Magic's and KLayout's
   design rules and LVS, and its area is unchanged.
 
-Still open
-  The quantizer bench still reads its thresholds at the common modes of the
-  earlier core, and the modulator bench has not been run in full on the new
-  one, so threshold_error is not judged again. Neither the ring nor the
-  modulator was run at ss_cold or ff_hot after the change.
+Effect on the loop
+  The modulator bench on the redrawn core (``signoff sim``, nominal, commit
+  fa1fddc) read:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - sndr_db
+       - o2's common mode at the strobe
+       - code_glitches
+     * - tt
+       - 55.90
+       - 900.2 to 907.5 mV
+       - 0
+     * - ss_cold
+       - 51.56
+       - 898.3 to 904.7 mV
+       - 0
+     * - ff_hot
+       - 49.61
+       - 904.9 to 911.4 mV
+       - 0
+
+  The same bench at tt on the former core read 48.28 dB with the same
+  settings (commit 45f4e3d). With the quantizer bench's common modes set to
+  these ranges, widened by about 1 mV, the nominal runs read threshold_error
+  0.1 LSB at each corner, one step of the staircase, and the 40 mismatch
+  runs of each corner read at most 0.2 LSB at tt and ff_hot and 0.1 LSB at
+  ss_cold (``signoff sim``, same commit with the new common modes).

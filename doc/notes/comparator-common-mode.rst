@@ -165,4 +165,13 @@ Common modes at the strobe
   ff_hot. The spread follows J, about 20 mV either way, so it comes from the
   loop's swing and not from a fixed offset. At these common modes the
   quantizer bench read 0.35 LSB at tt and ff_hot and 0.20 LSB at ss_cold
-  (nominal, outside CI), so threshold_error now misses at all three corners.
+  (nominal, outside CI), so threshold_error missed at tt and ff_hot.
+
+  The swing's share was a flaw of the drawn core. The CMFB's sense node ran
+  beside outp, so the common-mode loop held a weighted mean of the outputs
+  (note "Output common mode tilted by the sense node's track"). With the
+  track moved, o2's common mode at the strobe spans 7.3 mV at tt, 6.4 mV at
+  ss_cold and 6.5 mV at ff_hot, and the first comparator meets
+  threshold_error at those common modes (at most 0.2 LSB over the 40
+  mismatch runs of each corner). Its sensitivity to common mode is
+  unchanged.
