@@ -312,7 +312,9 @@ in the last column, listed with their results in the README's table of results.
        iterations, which do not depend on the machine's load, a 24-clock ring
        run on the same extracted netlist takes 19,499 at 1 ns against 24,540
        at 0.5 ns, and rings 0.0002 % lower, so every bench now takes 1 ns.
-       The aim of 3 s a clock stands in signoff/pending as modulator_cpu.
+       The modulator bench then cost 3.52 to 3.53 s a clock at tt, ss_cold
+       and ff_hot with four runs sharing the machine (commit fa1fddc). The
+       aim of 3 s a clock stands in signoff/pending as modulator_cpu.
    * - CR13
      - At 5.9 s a clock the planned benches do not fit CI.
      - high
@@ -326,7 +328,11 @@ in the last column, listed with their results in the README's table of results.
        former bench run beside it. The drawn core's extraction
        writes 590 transistor fingers, which scripts/merge_fingers.tcl merges
        back into the schematic's 140 devices, so the extracted ring bench at
-       tt took 220 s of CPU where unmerged runs took 357 to 378 s. The
+       tt took 220 s of CPU where unmerged runs took 357 to 378 s. The ring
+       bench now ends at its twenty-fourth strobe (35.25 clocks), the
+       quantizer bench's staircase has six levels a side (178 clocks against
+       242) and every bench takes the 1 ns step of CR12. The CI run of
+       0952c7b passed in 4,778 s, with 4,580 s for signoff/laoring.toml. The
        modulator clock is still above 3 s.
    * - CR14
      - The first suggested planted faults are caught only by the long SNDR

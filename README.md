@@ -24,43 +24,37 @@ and Verilator.
 ## Results
 
 The figures below come from `signoff run signoff/laoring.toml` in the CI run of
-commit 012eeec on 8 cores, on a clean clone, except where a row names another
-run. Every bench simulates the drawn resonator core from its extraction
-(capacitance only) and the other blocks from their schematics. No figure is
-from a model yet. Rows marked open are in `signoff/pending`.
+commit 0952c7b on 8 cores, on a clean clone with an empty HOME, except where a
+row names another run. Every bench simulates the drawn resonator core from its
+extraction (capacitance only) and the other blocks from their schematics.
+signoff marks these rows "met on the schematic" because the other blocks are
+not drawn. No figure is from a model yet. Rows marked open are in
+`signoff/pending`.
 
 | Row | Limit | Measured | Kind | Status |
 |---|---|---|---|---|
-| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 49.6 dB | extracted core | met |
-| SNDR, every corner (sndr_tran) | >= 44 dB | 49.6 (tt), 51.6 (ss_cold), 47.3 (ff_hot) dB | extracted core | met |
+| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 55.9 dB | extracted core | met |
+| SNDR, every corner (sndr_tran) | >= 44 dB | 55.9 (tt), 51.6 (ss_cold), 49.6 (ff_hot) dB | extracted core | met |
 | Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | extracted core | met |
-| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0034 to 3.0091 (tt), 2.9853 to 3.0101 (ss_cold), 2.9931 to 2.9988 (ff_hot) MHz; after the short sinks and the recentring, 2.9870 to 3.0122 MHz in samples 1 to 14 at ss_cold (ring bench, extracted core of commit 3e00fd3, outside CI) | extracted core | met |
-| Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9856 MHz | extracted core | met |
-| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.10 (tt), 0.35 (ss_cold), 0.20 to 0.35 (ff_hot) LSB at the former common modes; 0.35 (tt), 0.20 (ss_cold), 0.35 (ff_hot) LSB at the common modes of the strobe that the CI run of 95ecc80 printed (quantizer bench, nominal, outside CI) | schematic | open |
-| Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 71.4 to 78.7, INT2 73.2 to 78.7 deg | extracted core | met |
-| Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 86.3 to 90.4 deg, hold-setup loop gain 25.1 to 30.8 dB at 1 kHz (loop-gain bench, nominal, extracted core of commit 6fc33dd, outside CI); the CI run of 012eeec refused the loops at 125 C and INT1's at ss_cold, at 17.5 to 20 dB | extracted core | met outside CI |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0078 to 3.0132 (tt), 2.9882 to 3.0127 (ss_cold), 3.0001 to 3.0046 (ff_hot) MHz | extracted core | met |
+| Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9895 MHz | extracted core | met |
+| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.1 to 0.2 (tt), 0.1 (ss_cold), 0.1 to 0.2 (ff_hot) LSB | schematic | met |
+| Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 71.4 to 78.7, INT2 73.2 to 78.5 deg | extracted core | met |
+| Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 86.4 to 90.8 deg | extracted core | met |
 | Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 73.5 to 78.6 deg | extracted core | met |
-| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 0.92 to 2.17 us, bias within 1.3 %, common modes within 3.7 mV (start-up bench, nominal, extracted core of commit 6fc33dd, outside CI) | extracted core | met outside CI |
-| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.0075 (tt, code 2), 2.9925 (ss_cold, code -2), 2.99625 (ff_hot, code -1) MHz | extracted core | met |
-| Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | 0.20 (tt), -0.15 (ss_cold), -0.11 (ff_hot) | extracted core | met |
-| Power, tt (power) | <= 7 mW | 3.98 mW | extracted core | met |
+| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 1.02 to 2.15 us, bias within 1.27 %, common modes within 3.9 mV | extracted core | met |
+| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.01125 (tt, code 3), 2.99625 (ss_cold, code -1), 3.00375 (ff_hot, code 1) MHz | extracted core | met |
+| Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | -0.22 (tt), 0.01 (ss_cold), 0.23 (ff_hot) | extracted core | met |
+| Power, tt (power) | <= 7 mW | 4.38 mW | extracted core | met |
 | Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
 | Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
 | Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
 | SNDR and SFDR of the model, model agreement | see the specification | not built | model | open |
 | Logic reset test, logic flow | see the specification | not built | logic | open |
 
-That CI run ended with SIGNOFF FAIL for signoff/laoring.toml, because the
-start-up bench's operating point at ss_cold and -40 C fell back to a transient
-one (note "Start-up reference lost at ss_cold and -40 C"), and SIGNOFF PASS for
-signoff/resonator.toml. The CI run of commit da86f1b, which holds the fix,
-passed in 6,924 s.
-
-Since then the CMFB refreshes to a replica of one OTA half, with 10 of the
-13 sink units short and under its control (note on the common-mode loop gain),
-and the ring was recentred on (Ca, Cb, Cc) = (39, 10, 37) (note on the ring
-lowered by the short sinks). Rows that name a run outside CI were measured on
-that circuit. The other figures are from the circuit before it.
+That CI run ended with SIGNOFF OPEN for signoff/laoring.toml, every failure on
+the pending list (the model, the agreement bench, the logic's reset test and
+flow), and SIGNOFF PASS for signoff/resonator.toml. It passed in 4,778 s.
 
 ## Running it
 
@@ -93,29 +87,31 @@ make test
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at every
 corner and sample that its rows ask for, except the loop-gain bench, which is
-a Tcl command (see below). The times are wall-clock seconds of one run in the
-CI run of commit 33e17de, with eight runs sharing the 8 cores, except where a
-row says otherwise. The modulator's CPU time per clock is its own figure,
+a Tcl command (see below). The times are wall-clock seconds from the start to
+the end of each run's folder in the CI run of commit 0952c7b, with eight runs
+sharing the 8 cores. The modulator's CPU time per clock is its own figure,
 cpu_s_per_clock.
 
 | Bench | Figures | Runs | Seconds a run | Minutes allowed |
 |---|---|---|---|---|
-| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, cpu_s_per_clock (5.9 to 6.1) | 3 | 3,285 (3,327 at most) | 90 |
-| testmode | f_code_mhz, code, valid, f_ring_acquired_mhz, code_of_ring, code_error, code_glitches | 3 | 1,423 (1,456 at most) | 60 |
-| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 61 | 294 (352 at most) | 15 |
-| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 68 (92 at most) | 10 |
-| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | 35 (60 at most) | 5 |
-| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 313 (371 at most) | 15 |
-| power | power_mw, reference_power_mw, code_glitches | 3 | 395 (402 at most) | 20 |
-| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 9 (10 at most) | 5 |
+| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, o2_cm_low_mv, o2_cm_high_mv, cpu_s_per_clock (4.50 to 4.55) | 3 | 2,475 (2,489 at most) | 90 |
+| testmode | f_code_mhz, code, valid, f_ring_acquired_mhz, code_of_ring, code_error, code_glitches | 3 | 996 (1,042 at most) | 60 |
+| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 61 | 156 (182 at most) | 15 |
+| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 60 (89 at most) | 10 |
+| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | 47 (60 at most) | 5 |
+| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 321 (401 at most) | 15 |
+| power | power_mw, reference_power_mw, code_glitches | 3 | 325 (334 at most) | 20 |
+| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 13 (15 at most) | 5 |
 | logic | mismatches | 1 | under 1 | 5 |
 
-The times are wall-clock seconds from the start to the end of each run's
-folder in the CI run of commit 012eeec, with eight runs sharing the 8 cores.
-That sign-off took 6,567 s for signoff/laoring.toml, its planted fault
-included, and 130 s for signoff/resonator.toml, and the whole CI run
-112 minutes, within CI's limit of 120. The modulator's CPU time a clock is
-still above the aim of 3 s (signoff/pending, modulator_cpu).
+That sign-off took 4,580 s for signoff/laoring.toml, its planted fault
+included (308 s), and 151 s for signoff/resonator.toml. With the 0.5 ns
+step, the 40-strobe ring and eight levels a staircase, signoff/laoring.toml
+was still running two hours after it started in the CI run of commit 95ecc80,
+where a modulator run took 3,770 s (6.8 s a clock), a ring run 340 s and a
+quantizer run 134 s, and the CI of commit 57d4bea did not finish within its
+7,200 s. The modulator's CPU time a clock is still above the aim of 3 s
+(signoff/pending, modulator_cpu).
 
 The ring bench simulates the core in test mode: the resonator, phases, DAC,
 bias and references, with the quantizer as INT2's load and the sampler muted.
