@@ -312,9 +312,10 @@ in the last column, listed with their results in the README's table of results.
        iterations, which do not depend on the machine's load, a 24-clock ring
        run on the same extracted netlist takes 19,499 at 1 ns against 24,540
        at 0.5 ns, and rings 0.0002 % lower, so every bench now takes 1 ns.
-       The modulator bench then cost 3.52 to 3.53 s a clock at tt, ss_cold
-       and ff_hot with four runs sharing the machine (commit fa1fddc). The
-       aim of 3 s a clock stands in signoff/pending as modulator_cpu.
+       The modulator bench then cost 3.37 s a clock at tt run alone on the
+       idle machine (commit e66529d) and 4.50 to 4.55 s in the CI run of
+       0952c7b. The aim of 3 s a clock stands in signoff/pending as
+       modulator_cpu.
    * - CR13
      - At 5.9 s a clock the planned benches do not fit CI.
      - high

@@ -110,8 +110,9 @@ step, the 40-strobe ring and eight levels a staircase, signoff/laoring.toml
 was still running two hours after it started in the CI run of commit 95ecc80,
 where a modulator run took 3,770 s (6.8 s a clock), a ring run 340 s and a
 quantizer run 134 s, and the CI of commit 57d4bea did not finish within its
-7,200 s. The modulator's CPU time a clock is still above the aim of 3 s
-(signoff/pending, modulator_cpu).
+7,200 s. Run alone on the idle machine, the modulator bench at tt cost 3.37 s
+a clock (commit e66529d), still above the aim of 3 s (signoff/pending,
+modulator_cpu).
 
 The ring bench simulates the core in test mode: the resonator, phases, DAC,
 bias and references, with the quantizer as INT2's load and the sampler muted.
