@@ -4,9 +4,9 @@ RTL := rtl/laoring_testmode.sv
 COSIM := build/cosim/laoring_testmode_cosim.so
 VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
 
-.PHONY: all cosim lint logic-bench test layout extraction picture signoff clean
+.PHONY: all cosim model lint logic-bench test layout extraction picture signoff clean
 
-all: lint cosim extraction
+all: lint cosim model extraction
 
 # Build the logic for d_cosim
 # vlnggen names its library after a .v source, and the sources here are .sv, so it is renamed.
@@ -17,6 +17,15 @@ $(COSIM): $(RTL) rtl/laoring_testmode_cosim.sv
 	cd build/cosim && ngspice -b $(VLNGGEN) -- ../../rtl/laoring_testmode_cosim.sv ../../$(RTL) --top-module laoring_testmode_cosim > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1)
 	mv build/cosim/.so $@
+
+# Build the loop model
+MODEL := build/model/laoring_model.vvp
+
+model: $(MODEL)
+
+$(MODEL): model/laoring_model.sv model/laoring_model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ model/laoring_model.sv model/laoring_model_tb.sv
 
 # Check the logic's source
 lint:
