@@ -62,8 +62,18 @@ doc/resonator_layout.png: build/layout/resonator.gds scripts/layout_png.py
 	klayout -zz -rd gds=build/layout/resonator.gds -rd png=$@ -r scripts/layout_png.py
 
 # Run the project's tests
-test:
-	tclsh tests/test_measure.tcl
+# Each file prints its own count, and the last line adds them up. A file that
+# stops before its count is counted as one failure.
+test: $(MODEL)
+	mkdir -p build/tests
+	status=0; \
+	for suite in measure model; do \
+	    { tclsh tests/test_$$suite.tcl; echo $$? > build/tests/$$suite.status; } | tee build/tests/$$suite.log; \
+	    test "$$(cat build/tests/$$suite.status)" = 0 || status=1; \
+	done; \
+	for suite in measure model; do tail -n 1 build/tests/$$suite.log; done | \
+	    awk '/^[0-9]+ passed, [0-9]+ failed$$/ {p += $$1; f += $$3; next} {f += 1} END {print p " passed, " f " failed"}'; \
+	exit $$status
 
 # Run the sign-off on every configuration
 signoff: all

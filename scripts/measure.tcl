@@ -231,6 +231,90 @@ proc ::measure::check_tone {result fs count bin level tolerance} {
     }
 }
 
+# In-band SFDR of a record
+# The tone is the strongest in-band bin with its two neighbours, as in sndr,
+# and the spur is the largest other in-band bin alone. With the Hann window a
+# spur centred on a bin therefore reads 1.76 dB (10 log10 1.5) above the ratio
+# of the two sines' powers.
+proc ::measure::sfdr {values fs centre half_band} {
+    set count [llength $values]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: the sample '$value' is no number"
+        }
+    }
+    set powers [bin_powers $values]
+    set resolution [expr {double($fs) / $count}]
+    set low [expr {int(ceil(($centre - $half_band) / $resolution - 1e-9))}]
+    set high [expr {int(floor(($centre + $half_band) / $resolution + 1e-9))}]
+    if {$low < 1 || $high >= $count / 2} {
+        error "measure: the band from bin $low to $high is not inside the first Nyquist zone"
+    }
+
+    # Find the tone
+    set peak $low
+    for {set bin $low} {$bin <= $high} {incr bin} {
+        if {[lindex $powers $bin] > [lindex $powers $peak]} {
+            set peak $bin
+        }
+    }
+    if {$peak <= $low || $peak >= $high} {
+        error "measure: the strongest in-band bin $peak lies at the band's edge, so its main lobe is cut"
+    }
+
+    # Find the largest other bin
+    set signal 0.0
+    set spur -1
+    for {set bin $low} {$bin <= $high} {incr bin} {
+        if {abs($bin - $peak) <= 1} {
+            set signal [expr {$signal + [lindex $powers $bin]}]
+        } elseif {$spur < 0 || [lindex $powers $bin] > [lindex $powers $spur]} {
+            set spur $bin
+        }
+    }
+    if {$spur < 0 || [lindex $powers $spur] <= 0.0} {
+        error "measure: no spur in the band, so SFDR is unbounded"
+    }
+    return [dict create \
+        sfdr_dbc [expr {10.0 * log10($signal / [lindex $powers $spur])}] \
+        tone_hz [expr {$peak * $resolution}] \
+        spur_hz [expr {$spur * $resolution}]]
+}
+
+# Check a list of dB figures
+proc ::measure::db_figures {values least} {
+    if {[llength $values] < $least} {
+        error "measure: [llength $values] figures, fewer than $least"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: the figure '$value' is no number"
+        }
+    }
+}
+
+# Mean of dB figures taken in power
+proc ::measure::mean_db {values} {
+    db_figures $values 1
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + pow(10.0, $value / 10.0)}]
+    }
+    return [expr {10.0 * log10($sum / [llength $values])}]
+}
+
+# Sample standard deviation of dB figures
+proc ::measure::sigma_db {values} {
+    db_figures $values 2
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
 # Ring frequency and decay from strobed samples
 # Fits x[n] = a1 x[n-1] + a2 x[n-2] + c by least squares, so a damped sine
 # with an offset gives r^2 = -a2 and cos(theta) = a1 / (2 r).

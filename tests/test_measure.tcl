@@ -672,6 +672,124 @@ check margin_lengths {
     must_fail {measure::margin {1e3 1e4} [list [cx 1 0]]} {frequencies against}
 }
 
+# SFDR of a tone and one spur
+# A -3 dBFS tone at bin 131 and a spur 60 dB below it at bin 125 read
+# 60 + 10 log10(1.5) dBc, since the tone's three Hann bins hold 3/2 of its own
+# bin's power and the spur is its own bin alone.
+proc spur_record {spurs} {
+    global amplitude
+    set tone_list [list [list $amplitude 131 0.3]]
+    foreach spur $spurs {
+        lassign $spur db bin
+        lappend tone_list [list [expr {$amplitude * pow(10.0, -$db / 20.0)}] $bin 1.2]
+    }
+    return [tones 512 $tone_list]
+}
+
+set spur_offset [expr {10.0 * log10(1.5)}]
+
+check sfdr_known {
+    set result [measure::sfdr [spur_record {{60 125}}] $fs 3e6 150e3]
+    set fault [near [dict get $result sfdr_dbc] [expr {60.0 + $spur_offset}] 0.01 sfdr_dbc]
+    if {$fault eq ""} {
+        set fault [near [dict get $result spur_hz] [expr {125 * $fs / 512}] 1.0 spur_hz]
+    }
+    if {$fault eq ""} {
+        set fault [near [dict get $result tone_hz] [expr {131 * $fs / 512}] 1.0 tone_hz]
+    }
+    set fault
+}
+
+# A spur of twice the power reads 3 dB less
+check sfdr_double_spur {
+    set result [measure::sfdr [spur_record {{56.99 125}}] $fs 3e6 150e3]
+    near [dict get $result sfdr_dbc] [expr {56.99 + $spur_offset}] 0.01 sfdr_dbc
+}
+
+# The larger of two spurs sets SFDR, in both orders
+check sfdr_worst_both_orders {
+    set first [measure::sfdr [spur_record {{55 125} {65 127}}] $fs 3e6 150e3]
+    set second [measure::sfdr [spur_record {{65 125} {55 127}}] $fs 3e6 150e3]
+    set fault [near [dict get $first sfdr_dbc] [expr {55.0 + $spur_offset}] 0.01 "sfdr_dbc, large spur first"]
+    if {$fault eq ""} {
+        set fault [near [dict get $second sfdr_dbc] [expr {55.0 + $spur_offset}] 0.01 "sfdr_dbc, large spur second"]
+    }
+    if {$fault eq ""} {
+        set fault [near [dict get $second spur_hz] [expr {127 * $fs / 512}] 1.0 "spur_hz, large spur second"]
+    }
+    set fault
+}
+
+# A spur above the tone is found above it
+check sfdr_spur_side {
+    set result [measure::sfdr [spur_record {{60 134} {70 126}}] $fs 3e6 150e3]
+    near [dict get $result spur_hz] [expr {134 * $fs / 512}] 1.0 spur_hz
+}
+
+# A larger spur outside the band is left out
+check sfdr_out_of_band {
+    set result [measure::sfdr [spur_record {{60 125} {20 100}}] $fs 3e6 150e3]
+    near [dict get $result sfdr_dbc] [expr {60.0 + $spur_offset}] 0.01 sfdr_dbc
+}
+
+# A garbled or empty record fails
+check sfdr_garbled {
+    set record [spur_record {{60 125}}]
+    lset record 17 0.2x
+    must_fail {measure::sfdr $record $fs 3e6 150e3} {no number}
+}
+
+check sfdr_empty {
+    must_fail {measure::sfdr {} $fs 3e6 150e3} {not a power of two}
+}
+
+# A clean tone has no spur
+check sfdr_no_spur {
+    must_fail {measure::sfdr [lrepeat 512 0.0] $fs 3e6 150e3} {edge|no spur}
+}
+
+# Mean of dB figures in power
+# The mean of 10 and 20 dB in power is 10 log10(55), not 15 dB.
+check mean_db_power {
+    set fault [near [measure::mean_db {10 20}] [expr {10.0 * log10(55.0)}] 1e-9 "mean of 10 and 20"]
+    if {$fault eq ""} {
+        set fault [near [measure::mean_db {20 10}] [expr {10.0 * log10(55.0)}] 1e-9 "mean of 20 and 10"]
+    }
+    if {$fault eq ""} {
+        set fault [near [measure::mean_db {-10 -20}] [expr {10.0 * log10(0.055)}] 1e-9 "mean of -10 and -20"]
+    }
+    if {$fault eq ""} {
+        set fault [near [measure::mean_db {-3.5}] -3.5 1e-9 "mean of one"]
+    }
+    set fault
+}
+
+check mean_db_empty {
+    must_fail {measure::mean_db {}} {fewer than 1}
+}
+
+check mean_db_garbled {
+    must_fail {measure::mean_db {50.1 5o.2}} {no number}
+}
+
+# Sample standard deviation of dB figures
+# 10, 12, 14 and 16 dB have squared deviations of 20 dB^2 in all, over 3.
+check sigma_db_known {
+    set fault [near [measure::sigma_db {10 12 14 16}] [expr {sqrt(20.0 / 3.0)}] 1e-9 "sigma of four"]
+    if {$fault eq ""} {
+        set fault [near [measure::sigma_db {-1 -3}] [expr {sqrt(2.0)}] 1e-9 "sigma of two"]
+    }
+    set fault
+}
+
+check sigma_db_single {
+    must_fail {measure::sigma_db {52.0}} {fewer than 2}
+}
+
+check sigma_db_garbled {
+    must_fail {measure::sigma_db {52.0 {} 50.0}} {no number}
+}
+
 if {[llength $missed] > 0} {
     puts "listed misses: [join $missed {, }]"
 }
