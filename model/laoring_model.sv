@@ -39,7 +39,7 @@ module laoring_model (
 
     // Noise, rms a clock
     int noise = 0;
-    longint unsigned seed = 1;
+    int seed = 1;
     real noise_in_v = 0.0;
     real noise_c2_v = 0.0;
     real noise_t_v = 0.0;
@@ -52,28 +52,17 @@ module laoring_model (
     logic [8:1] q_last;
     logic [8:1] q_before;
     logic [8:1] kick_units;
-    longint unsigned state;
+    int draw_seed;
     real dac [256];
     real p1, g1, p2, g2;
     real n_in, n_t, n_ota1, n_c2, n_ota2;
     real xs, dac_in, step1, step2, target1, target2;
 
-    // Draw a uniform number in (0, 1] by splitmix64
-    function real uniform();
-        longint unsigned z;
-        state = state + 64'h9E37_79B9_7F4A_7C15;
-        z = state;
-        z = (z ^ (z >> 30)) * 64'hBF58_476D_1CE4_E5B9;
-        z = (z ^ (z >> 27)) * 64'h94D0_49BB_1331_11EB;
-        z = z ^ (z >> 31);
-        return ((z >> 11) + 1) * 1.1102230246251565e-16;
-    endfunction
-
     // Draw a Gaussian sample of the given rms
+    // $dist_normal returns an integer, so it draws in millionths of the rms. Its
+    // algorithm is the one that IEEE 1364 gives, so every simulator draws the same.
     function real gauss(input real rms);
-        real radius;
-        radius = $sqrt(-2.0 * $ln(uniform()));
-        return rms * radius * $cos(6.283185307179586 * uniform());
+        return rms * $dist_normal(draw_seed, 0, 1000000) * 1e-6;
     endfunction
 
     // Sum the DAC units in input-referred volts
@@ -102,7 +91,7 @@ module laoring_model (
     // A step above SR tau slews until the error is SR tau, where the exponential's
     // slope equals the slew rate, and then settles. The error left stays in the state.
     function real settle(input real start, input real target, input real tau,
-                                   input real slew, input real time_ns);
+                         input real slew, input real time_ns);
         real size, slewing, error;
         size = (target > start) ? target - start : start - target;
         if (tau <= 0.0)
@@ -127,7 +116,7 @@ module laoring_model (
             q_last = MID_SCALE;
             q_before = MID_SCALE;
             kick_units = 8'hFF >> (4 - kick_lsb);
-            state = seed;
+            draw_seed = seed;
             n_in = 0.0;
             n_t = 0.0;
             n_ota1 = 0.0;
@@ -137,14 +126,14 @@ module laoring_model (
             // Tabulate the DAC and the finite-gain terms
             // Icarus spends microseconds on every loop pass, so the loop runs once here.
             for (int units = 0; units < 256; units++)
-                dac[units] = dac_volts(units);
+                dac[units] = dac_volts(8'(units));
             p1 = pole(gain1, beta1);
             g1 = charge_gain(gain1, beta1);
             p2 = pole(gain2, beta2);
             g2 = charge_gain(gain2, beta2);
         end else begin
             // Draw the noise
-            if (noise) begin
+            if (noise != 0) begin
                 n_in = gauss(noise_in_v);
                 n_t = gauss(noise_t_v);
                 n_ota1 = gauss(noise_ota1_v);
@@ -162,6 +151,7 @@ module laoring_model (
                 dac_in = dac[q_before];
 
             // INT1 in phase 1
+            // The eight Cd units add up to C1, so a_in scales the DAC as well.
             step1 = a_in * (xs + dac_in) - c_t * (j + n_t);
             target1 = p1 * i1 + g1 * step1;
             i1 = settle(i1, target1, tau1_ns, slew1_v_per_ns, t1_ns) + n_ota1;
