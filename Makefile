@@ -66,7 +66,7 @@ doc/resonator_layout.png: build/layout/resonator.gds scripts/layout_png.py
 # stops before its count is counted as one failure.
 test: $(MODEL)
 	mkdir -p build/tests
-	status=0; \
+	@status=0; \
 	for suite in measure model; do \
 	    { tclsh tests/test_$$suite.tcl; echo $$? > build/tests/$$suite.status; } | tee build/tests/$$suite.log; \
 	    test "$$(cat build/tests/$$suite.status)" = 0 || status=1; \
