@@ -62,7 +62,8 @@ with a peak of 0.6 V on J, and `measure::ring` fits the ring from J.
 
 ## Run times
 
-On the shared 8-core machine with other jobs running (load average about 13),
-a run of 2^16 clocks took 2.4 to 2.7 s with the ideal parameters and about 4 s
-with settling, slew and all five noise sources on, and `measure::sndr` took a
-further 2 to 2.7 s. A 545-clock run took 0.05 to 0.07 s.
+On the shared 8-core machine with other jobs running (load average 11 to
+14), a run of 2^16 clocks took 1.7 to 2.7 s with the ideal parameters and 3.9
+to 4.8 s with finite gain, settling, slew and all five noise sources on, and
+`measure::sndr` took a further 2.0 to 2.9 s. A 545-clock run took 0.05 to
+0.07 s.
