@@ -4,9 +4,9 @@ RTL := rtl/laoring_testmode.sv
 COSIM := build/cosim/laoring_testmode_cosim.so
 VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
 
-.PHONY: all cosim lint logic-bench test layout extraction picture signoff clean
+.PHONY: all cosim model lint logic-bench test layout extraction picture signoff clean
 
-all: lint cosim extraction
+all: lint cosim model extraction
 
 # Build the logic for d_cosim
 # vlnggen names its library after a .v source, and the sources here are .sv, so it is renamed.
@@ -17,6 +17,15 @@ $(COSIM): $(RTL) rtl/laoring_testmode_cosim.sv
 	cd build/cosim && ngspice -b $(VLNGGEN) -- ../../rtl/laoring_testmode_cosim.sv ../../$(RTL) --top-module laoring_testmode_cosim > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1)
 	mv build/cosim/.so $@
+
+# Build the loop model
+MODEL := build/model/laoring_model.vvp
+
+model: $(MODEL)
+
+$(MODEL): model/laoring_model.sv model/laoring_model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ model/laoring_model.sv model/laoring_model_tb.sv
 
 # Check the logic's source
 lint:
@@ -53,8 +62,18 @@ doc/resonator_layout.png: build/layout/resonator.gds scripts/layout_png.py
 	klayout -zz -rd gds=build/layout/resonator.gds -rd png=$@ -r scripts/layout_png.py
 
 # Run the project's tests
-test:
-	tclsh tests/test_measure.tcl
+# Each file prints its own count, and the last line adds them up. A file that
+# stops before its count is counted as one failure.
+test: $(MODEL)
+	mkdir -p build/tests
+	@status=0; \
+	for suite in measure model; do \
+	    { tclsh tests/test_$$suite.tcl; echo $$? > build/tests/$$suite.status; } | tee build/tests/$$suite.log; \
+	    test "$$(cat build/tests/$$suite.status)" = 0 || status=1; \
+	done; \
+	for suite in measure model; do tail -n 1 build/tests/$$suite.log; done | \
+	    awk '/^[0-9]+ passed, [0-9]+ failed$$/ {p += $$1; f += $$3; next} {f += 1} END {print p " passed, " f " failed"}'; \
+	exit $$status
 
 # Run the sign-off on every configuration
 signoff: all
