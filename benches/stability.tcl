@@ -2,6 +2,7 @@
 
 lappend auto_path [file join [file dirname [info script]] .. scripts]
 package require laoring_measure
+package require laoring_blocks
 
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
@@ -360,56 +361,6 @@ wrdata ${stem}_i.txt re im
     close $channel
 }
 
-# Write the open-loop gain fixture
-# Two copies of the OTA with its CMFB sit in unity feedback for DC, one with
-# its outputs at mid-rail and one with them 0.35 V apart.
-proc write_gain {path header library} {
-    set channel [open $path w]
-    puts $channel "OTA open-loop gain"
-    puts $channel ".include \"$header\""
-    foreach file $library {
-        puts $channel ".include \"$file\""
-    }
-    puts $channel "
-vdd vdd 0 {vdd}"
-    foreach {copy offset} {mid 0 swing 0.35} {
-        puts $channel "
-* outputs $offset V off mid-rail
-vcm_$copy vcm_$copy 0 0.9
-xbias_$copy vdd 0 vcm_$copy vbn_$copy vbp_$copy vbcn_$copy vbcp_$copy vbref_$copy bias
-xota_$copy vdd 0 inp_$copy inn_$copy op_$copy on_$copy cmc_$copy vbn_$copy vbp_$copy vbcn_$copy vbcp_$copy ota
-xcmfb_$copy vdd 0 op_$copy on_$copy cmc_$copy vcm_$copy vbref_$copy vdd 0 0 vdd cmfb
-ecmp_$copy cmp_$copy 0 op_$copy 0 0.5
-ecmn_$copy cmo_$copy cmp_$copy on_$copy 0 0.5
-ecmr_$copy cmx_$copy cmo_$copy vbref_$copy vcm_$copy 1
-lcm_$copy cmx_$copy cmc_$copy 1g
-vsp_$copy op_$copy fbn_$copy $offset
-vsn_$copy fbp_$copy on_$copy $offset
-lfp_$copy fbn_$copy inn_$copy 1g
-lfn_$copy fbp_$copy inp_$copy 1g
-cap_$copy inp_$copy ap_$copy 1
-can_$copy inn_$copy an_$copy 1
-vap_$copy ap_$copy 0 dc 0 ac 0.5
-van_$copy an_$copy 0 dc 0 ac 0.5 180
-clp_$copy op_$copy 0 1p
-cln_$copy on_$copy 0 1p"
-    }
-    puts $channel "
-.nodeset v(op_mid)=0.9 v(on_mid)=0.9 v(cmc_mid)=0.8
-.nodeset v(op_swing)=1.25 v(on_swing)=0.55 v(cmc_swing)=0.8
-
-.control
-set wr_singlescale
-set wr_vecnames
-ac lin 1 1k 1k
-let gain_mid = db((v(op_mid) - v(on_mid)) / (v(inp_mid) - v(inn_mid)))
-let gain_swing = db((v(op_swing) - v(on_swing)) / (v(inp_swing) - v(inn_swing)))
-wrdata gain.txt gain_mid gain_swing
-.endc
-.end"
-    close $channel
-}
-
 # Run one deck and check its log
 proc simulate {deck} {
     global folder
@@ -466,7 +417,7 @@ if {[dict exists $circuits ota] && [dict exists $circuits cmfb]} {
     set library [lmap cell {ota cmfb bias} {file join $cells $cell.spice}]
 }
 set deck [file join $folder gain.sp]
-write_gain $deck $env(SIGNOFF_HEADER) $library
+blocks::write_gain $deck $env(SIGNOFF_HEADER) $library
 simulate $deck
 
 # Judge each loop in each setup
