@@ -1,5 +1,5 @@
 * Board around Laoring
-* The deck sets period, emf_peak and f_tone.
+* The deck sets period, emf_peak, f_tone and tone_phase (degrees).
 
 * supply
 vdd vdd 0 {vdd}
@@ -7,8 +7,8 @@ vss vss 0 0
 
 * receive coil, 2 uH with Q 10 at 3 MHz, split into halves around its bias
 vcoil coil_cm 0 0.9
-vemfp emfp coil_cm sin(0 {emf_peak/2} {f_tone} 0 0 0)
-vemfn coil_cm emfn sin(0 {emf_peak/2} {f_tone} 0 0 0)
+vemfp emfp coil_cm sin(0 {emf_peak/2} {f_tone} 0 0 {tone_phase})
+vemfn coil_cm emfn sin(0 {emf_peak/2} {f_tone} 0 0 {tone_phase})
 lcoilp emfp coilp_r 1u
 rcoilp coilp_r coilp 1.885
 lcoiln emfn coiln_r 1u

@@ -7,6 +7,7 @@ Laoring modulator, -3 dBFS tone 3 bins above fs/4
 .param period=83.333333n
 .param emf_peak=0.566
 .param f_tone=3.0703125meg
+.param tone_phase=0
 .include "board.inc"
 
 * modulator with test mode off
@@ -16,7 +17,7 @@ xdut vdd vss inp inn refp refn clk vss vss vss q8 q7 q6 q5 q4 q3 q2 q1 laoring
 * the step before it, and with the default step the hold latches flipped
 * there.
 .options klu trtol=20
-.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2) v(xdut.ph1) v(xdut.o2p) v(xdut.o2n)
+.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2) v(xdut.ph1) v(xdut.o2p) v(xdut.o2n) v(xdut.o1p) v(xdut.o1n)
 .tran {period/4} {545*period} 0 1n
 
 .control
@@ -26,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 
 * keep every time point for the glitch count and the strobes
-wrdata glitches.txt v(xdut.ph2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph1) v(xdut.o2p) v(xdut.o2n)
+wrdata glitches.txt v(xdut.ph2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph1) v(xdut.o2p) v(xdut.o2n) v(xdut.o1p) v(xdut.o1n)
 
 * resample for the strobes
 linearize v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)

@@ -6,6 +6,7 @@ Laoring supply power
 .param period=83.333333n
 .param emf_peak=0.566
 .param f_tone=3.0703125meg
+.param tone_phase=0
 .include "board.inc"
 
 xdut vdd vss inp inn refp refn clk vss vss vss q8 q7 q6 q5 q4 q3 q2 q1 laoring

@@ -6,6 +6,7 @@ Laoring test mode with its logic
 .param period=83.333333n
 .param emf_peak=0
 .param f_tone=3meg
+.param tone_phase=0
 .include "board.inc"
 
 * logic, with the test requested from the third clock

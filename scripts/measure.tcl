@@ -626,3 +626,159 @@ proc ::measure::margin {frequencies gains {low 1e3} {least_db 20.0}} {
     dict set result crossings [llength $margins]
     return $result
 }
+
+# Solve linear least squares by the normal equations
+proc ::measure::least_squares {rows targets} {
+    if {[llength $rows] == 0 || [llength $rows] != [llength $targets]} {
+        error "measure: [llength $rows] rows against [llength $targets] targets"
+    }
+    set size [llength [lindex $rows 0]]
+    set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach row $rows target $targets {
+        for {set i 0} {$i < $size} {incr i} {
+            set a [lindex $row $i]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $a * [lindex $row $j]}]
+            }
+            lset matrix $i $size [expr {[lindex $matrix $i $size] + $a * $target}]
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "measure: the fit is singular"
+        }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k <= $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# Interpolate a column at one time
+# The times must rise. A time past either end takes the end value.
+proc ::measure::interpolate {times values time} {
+    set high [llength $times]
+    set low 0
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    if {$low + 1 >= [llength $times]} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $low+1]
+    set fraction [expr {($time - $t0) / ($t1 - $t0)}]
+    set v0 [lindex $values $low]
+    return [expr {$v0 + $fraction * ([lindex $values $low+1] - $v0)}]
+}
+
+# Mean of figures
+proc ::measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: no figures to average"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: the figure '$value' is no number"
+        }
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Fit the loop's equations to its states
+# Takes I1 and J of each clock, the input-referred DAC value that entered
+# INT1 in that clock, and the input tone's phase in that clock, and fits
+#   I1[n] = g I1[n-1] + d J[n-1] + k dac[n] + s sin + c cos + o
+#   J[n]  = a J[n-1] + b I1[n] + o'
+# by least squares. The poles of the state matrix [[g, d], [b g, a + b d]]
+# give the resonance. Returns f_hz, decay, the rms residual in volts and the
+# coefficients.
+proc ::measure::fit_loop {i1 j dac phases fs} {
+    variable pi
+    set count [llength $i1]
+    if {$count < 16 || [llength $j] != $count || [llength $dac] != $count || [llength $phases] != $count} {
+        error "measure: the loop fit needs 16 or more clocks of I1, J, DAC and phase, got $count, [llength $j], [llength $dac] and [llength $phases]"
+    }
+    foreach list [list $i1 $j $dac $phases] {
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "measure: the loop fit was given '$value', which is no number"
+            }
+        }
+    }
+
+    # Fit INT1, then INT2
+    set rows {}
+    set targets {}
+    for {set n 1} {$n < $count} {incr n} {
+        set phase [lindex $phases $n]
+        lappend rows [list [lindex $i1 $n-1] [lindex $j $n-1] [lindex $dac $n] [expr {sin($phase)}] [expr {cos($phase)}] 1.0]
+        lappend targets [lindex $i1 $n]
+    }
+    set first [least_squares $rows $targets]
+    set squares 0.0
+    foreach row $rows target $targets {
+        set fitted 0.0
+        foreach value $row weight $first {
+            set fitted [expr {$fitted + $value * $weight}]
+        }
+        set squares [expr {$squares + ($target - $fitted) ** 2}]
+    }
+    set rows {}
+    set targets {}
+    for {set n 1} {$n < $count} {incr n} {
+        lappend rows [list [lindex $j $n-1] [lindex $i1 $n] 1.0]
+        lappend targets [lindex $j $n]
+    }
+    set second [least_squares $rows $targets]
+    foreach row $rows target $targets {
+        set fitted 0.0
+        foreach value $row weight $second {
+            set fitted [expr {$fitted + $value * $weight}]
+        }
+        set squares [expr {$squares + ($target - $fitted) ** 2}]
+    }
+
+    # Find the poles
+    lassign $first g d k
+    lassign $second a b
+    set trace [expr {$g + $a + $b * $d}]
+    set determinant [expr {$g * $a}]
+    if {$determinant <= 0.0} {
+        error "measure: the loop fit gives a determinant of $determinant, so it holds no resonance"
+    }
+    set radius [expr {sqrt($determinant)}]
+    set cosine [expr {$trace / (2.0 * $radius)}]
+    if {abs($cosine) >= 1.0} {
+        error "measure: the loop fit gives cos(theta) = $cosine, so it holds no resonance"
+    }
+    return [dict create \
+        f_hz [expr {acos($cosine) * $fs / (2.0 * $pi)}] \
+        decay $radius \
+        residual_v [expr {sqrt($squares / (2.0 * ($count - 1)))}] \
+        int1 $first int2 $second]
+}

@@ -2,30 +2,18 @@
 
 lappend auto_path [file dirname [info script]]
 package require laoring_measure
+package require laoring_blocks
 
 set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set period [expr {1.0 / 12e6}]
 set settle 32
 set record 512
 
-# Strobe the latched codes in the middle of phase 2
-puts "reading [file join $folder levels.txt]"
-set table [measure::read_table [file join $folder levels.txt]]
-set names {}
-for {set bit 1} {$bit <= 8} {incr bit} {
-    lappend names "v(q$bit)"
-}
-set levels [measure::strobe $table $names [expr {0.75 * $period}] $period [expr {$settle + $record}]]
-set codes [lrange [measure::codes_from_levels $levels [expr {$vdd / 2.0}]] $settle end]
-
-# Keep the codes beside the run
+# Read the record
+set run [blocks::read_record $folder $env(SIGNOFF_VDD) $settle $record]
+set result [dict get $run sndr]
 set channel [open [file join $folder codes.txt] w]
-puts $channel [join $codes "\n"]
+puts $channel [join [dict get $run codes] "\n"]
 close $channel
-
-# Measure the record
-set result [measure::sndr $codes 12e6 3e6 150e3]
 puts [format "signal_dbfs = %.3f" [dict get $result signal_dbfs]]
 puts [format "tone_mhz = %.7f" [expr {[dict get $result tone_hz] / 1e6}]]
 
@@ -35,21 +23,22 @@ measure::check_tone $result 12e6 $record 131 -3.0 0.5
 puts [format "sndr_db = %.3f" [dict get $result sndr_db]]
 puts [format "noise_dbfs = %.3f" [dict get $result noise_dbfs]]
 
-# Count code changes in phase 2
-puts "reading [file join $folder glitches.txt]"
-set table [measure::read_table [file join $folder glitches.txt]]
-measure::report_glitches $folder $vdd $table
-
-# Read o2's common mode at the strobes
-# The quantizer strobes on the rise of phase 1. The quantizer bench takes its
-# common modes from these figures.
-set strobes [lrange [measure::at_rising $table {v(xdut.o2p) v(xdut.o2n)} v(xdut.ph1) [expr {$vdd / 2.0}]] $settle end]
-if {[llength $strobes] < $record} {
-    error "glitches.txt holds [llength $strobes] strobes after the first $settle, not $record"
+# Report the glitches and o2's common modes at the strobes
+# The quantizer bench takes its common modes from these figures.
+set glitches [dict get $run glitches]
+if {[dict get $glitches count] > 0} {
+    puts "code changes in phase 2 at [lrange [dict get $glitches times] 0 19] s"
 }
-set modes [lmap pair $strobes {expr {500.0 * ([lindex $pair 0] + [lindex $pair 1])}}]
-puts [format "o2_cm_low_mv = %.1f" [tcl::mathfunc::min {*}$modes]]
-puts [format "o2_cm_high_mv = %.1f" [tcl::mathfunc::max {*}$modes]]
+puts "code_glitches = [dict get $glitches count]"
+puts [format "o2_cm_low_mv = %.1f" [tcl::mathfunc::min {*}[dict get $run modes]]]
+puts [format "o2_cm_high_mv = %.1f" [tcl::mathfunc::max {*}[dict get $run modes]]]
+
+# Report the loop's fit to its equations
+set fit [dict get $run fit]
+puts [format "loop_residual_mv = %.2f" [expr {1000.0 * [dict get $fit residual_v]}]]
+puts [format "loop_ring_mhz = %.6f" [expr {[dict get $fit f_hz] / 1e6}]]
+puts [format "loop_decay_per_clock = %.6f" [dict get $fit decay]]
+puts "loop_dac_lag = [dict get $fit lag]"
 
 # Report the CPU time per clock
 set channel [open [file join $folder run.log]]

@@ -790,6 +790,115 @@ check sigma_db_garbled {
     must_fail {measure::sigma_db {52.0 {} 50.0}} {no number}
 }
 
+# Arithmetic mean of figures
+check mean_known {
+    set fault [near [measure::mean {-10 -20}] -15.0 1e-12 "mean of -10 and -20"]
+    if {$fault eq ""} {
+        set fault [near [measure::mean {2.0 4.0 9.0}] 5.0 1e-12 "mean of three"]
+    }
+    set fault
+}
+
+check mean_empty {
+    must_fail {measure::mean {}} {no figures}
+}
+
+check mean_garbled {
+    must_fail {measure::mean {1.0 x2}} {no number}
+}
+
+# General least squares
+# y = 2 + 3 u - 0.5 v on five points is met exactly.
+check least_squares_known {
+    set rows {}
+    set targets {}
+    foreach u {0 1 2 3 4} v {1 -1 2 5 0} {
+        lappend rows [list 1.0 $u $v]
+        lappend targets [expr {2.0 + 3.0 * $u - 0.5 * $v}]
+    }
+    lassign [measure::least_squares $rows $targets] c0 c1 c2
+    set fault [near $c0 2.0 1e-9 "constant"]
+    if {$fault eq ""} { set fault [near $c1 3.0 1e-9 "u weight"] }
+    if {$fault eq ""} { set fault [near $c2 -0.5 1e-9 "v weight"] }
+    set fault
+}
+
+check least_squares_singular {
+    must_fail {measure::least_squares {{1 2} {2 4} {3 6}} {1 2 3}} {singular}
+}
+
+check least_squares_unequal {
+    must_fail {measure::least_squares {{1 2} {2 4}} {1}} {2 rows against 1}
+}
+
+# Interpolation between time points
+check interpolate_known {
+    set fault [near [measure::interpolate {0 1 3} {10 20 0} 2.0] 10.0 1e-12 "midway down"]
+    if {$fault eq ""} { set fault [near [measure::interpolate {0 1 3} {10 20 0} 0.25] 12.5 1e-12 "a quarter up"] }
+    if {$fault eq ""} { set fault [near [measure::interpolate {0 1 3} {10 20 0} 5.0] 0.0 1e-12 "past the end"] }
+    set fault
+}
+
+# Make the states of a loop of known poles
+# INT1 and INT2 follow the architecture's equations with a finite-gain pole
+# on each state and CT/Cf1 off by a known factor, driven by a tone and a
+# pseudo-random three-level DAC, so the fit must find the poles that the
+# coefficients give.
+proc loop_states {count scale leak} {
+    global pi
+    set i1 {}
+    set j {}
+    set dac {}
+    set phases {}
+    set u 0.0
+    set v 0.0
+    set state 12345
+    for {set n 0} {$n < $count} {incr n} {
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        set d [expr {0.2 * (($state >> 16) % 3 - 1)}]
+        set phase [expr {2.0 * $pi * 3.0703125e6 * $n / 12e6 + 0.3}]
+        set u [expr {$leak * $u - $scale * $v + 0.5 * (0.3 * sin($phase) + $d)}]
+        set v [expr {$leak * $v + 2.0 * $u}]
+        lappend i1 $u
+        lappend j $v
+        lappend dac $d
+        lappend phases $phase
+    }
+    return [list $i1 $j $dac $phases]
+}
+
+check fit_loop_known {
+    lassign [loop_states 200 1.02 0.999] i1 j dac phases
+    set result [measure::fit_loop $i1 $j $dac $phases 12e6]
+    # Poles of [[p, -c], [2p, p - 2c]]: trace 2p - 2c, determinant p^2
+    set trace [expr {2.0 * 0.999 - 2.0 * 1.02}]
+    set expected [expr {acos($trace / (2.0 * 0.999)) * 12e6 / (2.0 * $pi)}]
+    set fault [near [dict get $result f_hz] $expected 1e-3 "fitted resonance"]
+    if {$fault eq ""} { set fault [near [dict get $result decay] 0.999 1e-9 "fitted decay"] }
+    if {$fault eq ""} { set fault [near [dict get $result residual_v] 0.0 1e-9 "residual"] }
+    if {$fault eq "" && abs($expected - 3e6) < 10e3} { set fault "the test loop rings too near fs/4 to show a wrong fit" }
+    set fault
+}
+
+check fit_loop_wrong_dac {
+    lassign [loop_states 200 1.0 1.0] i1 j dac phases
+    set result [measure::fit_loop $i1 $j [lreverse $dac] $phases 12e6]
+    if {[dict get $result residual_v] < 1e-3} {
+        return "a DAC out of order left a residual of [dict get $result residual_v] V"
+    }
+}
+
+check fit_loop_short {
+    lassign [loop_states 10 1.0 1.0] i1 j dac phases
+    must_fail {measure::fit_loop $i1 $j $dac $phases 12e6} {16 or more}
+}
+
+check fit_loop_garbled {
+    lassign [loop_states 40 1.0 1.0] i1 j dac phases
+    lset j 7 nan?
+    must_fail {measure::fit_loop $i1 $j $dac $phases 12e6} {no number}
+}
+
 if {[llength $missed] > 0} {
     puts "listed misses: [join $missed {, }]"
 }
