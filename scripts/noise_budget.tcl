@@ -136,3 +136,16 @@ if {$mim_scale ne ""} {
     set total [record $widened [file join $folder mim]]
     puts [format "%-40s %10.2f" "all terms, DAC unit errors x $mim_scale" $total]
 }
+
+# Spread one transistor-length record over tone phases
+# The modulator bench's record is 512 clocks after 32 of settling, with the
+# tone at bin 131, and its SNDR in 3.000 MHz +-150 kHz moves with the phase.
+set short [dict replace $parameters noise 0 clocks 544 tone_hz 3.0703125e6]
+set figures {}
+for {set k 0} {$k < 64} {incr k} {
+    set run [model::run [dict replace $short phase_deg [expr {360.0 * $k / 64}]] [file join $folder short]]
+    set result [measure::sndr [lrange [dict get $run codes] 32 end] 12e6 3e6 150e3]
+    lappend figures [dict get $result sndr_db]
+}
+puts [format "one 512-clock record, SNDR in +-150 kHz over 64 tone phases: mean %.2f dB, sigma %.2f dB, %.2f to %.2f dB" \
+    [measure::mean $figures] [measure::sigma_db $figures] [tcl::mathfunc::min {*}$figures] [tcl::mathfunc::max {*}$figures]]
