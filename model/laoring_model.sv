@@ -57,7 +57,6 @@ module laoring_model (
     real p1, g1, p2, g2;
     real n_in, n_t, n_ota1, n_c2, n_ota2;
     real xs, dac_in, step1, step2, target1, target2;
-    real i1_sampled, j_sampled;
 
     // Draw a Gaussian sample of the given rms
     // $dist_normal returns an integer, so it draws in millionths of the rms. Its
@@ -90,7 +89,10 @@ module laoring_model (
 
     // Settle one phase
     // A step above SR tau slews until the error is SR tau, where the exponential's
-    // slope equals the slew rate, and then settles.
+    // slope equals the slew rate, and then settles. The error left stays in the
+    // state, because the hold phase does not finish it: on the extracted core at
+    // tt, o2 moved by under 1 mV over the phase 1 after a 0.58 V step that had
+    // 2 mV left to settle.
     function real settle(input real start, input real target, input real tau,
                          input real slew, input real time_ns);
         real size, slewing, error;
@@ -113,8 +115,6 @@ module laoring_model (
         if (reset) begin
             i1 = 0.0;
             j = 0.0;
-            i1_sampled = 0.0;
-            j_sampled = 0.0;
             y = 0;
             q_last = MID_SCALE;
             q_before = MID_SCALE;
@@ -155,23 +155,17 @@ module laoring_model (
 
             // INT1 in phase 1
             // The eight Cd units add up to C1, so a_in scales the DAC as well.
-            // C2 samples o1 as phase 1 ends, before INT1 has settled, and INT1
-            // then settles fully while it holds in phase 2.
-            step1 = a_in * (xs + dac_in) - c_t * (j_sampled + n_t);
+            step1 = a_in * (xs + dac_in) - c_t * (j + n_t);
             target1 = p1 * i1 + g1 * step1;
-            i1_sampled = settle(i1, target1, tau1_ns, slew1_v_per_ns, t1_ns) + n_ota1;
-            i1 = target1 + n_ota1;
+            i1 = settle(i1, target1, tau1_ns, slew1_v_per_ns, t1_ns) + n_ota1;
 
             // INT2 in phase 2
-            // Ca and the quantizer take o2 as phase 2 ends, as C2 takes o1.
-            step2 = b_2 * (i1_sampled + n_c2);
+            step2 = b_2 * (i1 + n_c2);
             target2 = p2 * j + g2 * step2;
-            j_sampled = settle(j, target2, tau2_ns, slew2_v_per_ns, t2_ns) + n_ota2;
-            j = target2 + n_ota2;
+            j = settle(j, target2, tau2_ns, slew2_v_per_ns, t2_ns) + n_ota2;
 
             // Quantize J
-            q = {j_sampled > thr[8], j_sampled > thr[7], j_sampled > thr[6], j_sampled > thr[5],
-                 j_sampled > thr[4], j_sampled > thr[3], j_sampled > thr[2], j_sampled > thr[1]};
+            q = {j > thr[8], j > thr[7], j > thr[6], j > thr[5], j > thr[4], j > thr[3], j > thr[2], j > thr[1]};
             y = $countones(q) - 4;
             q_before = q_last;
             q_last = q;

@@ -258,9 +258,9 @@ print inoise_spectrum
 # C1 samples a -3 dBFS tone through the coil's 1.5 kohm per side and gives its
 # charge in phase 1 to an ideal integrator of 2 pF a side, whose output is
 # read once a clock while it holds. The tone is the modulator's, 3 bins above
-# fs/4 in 512 clocks, so 32 clocks visit 32 phases of it. An ideal source as
-# the virtual ground rang with the switches' edges at the simulator's step,
-# so its current could not be summed. The integrators' outputs sit near 0 V,
+# fs/4 in 512 clocks, so 20 clocks after settling visit 20 phases of it. An
+# ideal source as the virtual ground rang with the switches' edges at the
+# simulator's step, so its current could not be summed. The integrators' outputs sit near 0 V,
 # where the simulator's relative tolerance leaves about a fifth of the error
 # that it leaves at vcm.
 proc ::blocks::write_sampler {path header netlist clocks amplitude} {
@@ -284,9 +284,9 @@ rinn tone_n inn 1.5k
 xsampler vdd 0 inp inn sump sumn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 sampler
 
 * ideal integrators
-eampp outp 0 vcm sump 1e6
+eampp outp 0 vcm sump 1e4
 cfp sump outp 2p
-eampn outn 0 vcm sumn 1e6
+eampn outn 0 vcm sumn 1e4
 cfn sumn outn 2p
 
 .options klu
@@ -306,8 +306,10 @@ wrdata charge.txt v(outp) v(outn)
 
 # Read the sampler's third-order error
 # Each clock's charge is the step of the integrators' outputs between two
-# reads in phase 2. It is fitted first to the tone, then to the tone and its
-# cube, so h3 is the cube's weight over the tone's in 1/V^2.
+# reads in phase 2. It is fitted first to the tone, then to the tone, its
+# quadrature, its cube and the cube's quadrature part x^2 dx/dt, which a
+# switch whose resistance moves with the signal leaves. h3 is the cube's
+# weight over the tone's in 1/V^2.
 proc ::blocks::sampler_h3 {path amplitude settle} {
     variable period
     set table [measure::read_table $path]
@@ -332,11 +334,17 @@ proc ::blocks::sampler_h3 {path amplitude settle} {
     lassign [measure::least_squares $rows $charges] a b offset
     set norm [expr {hypot($a, $b)}]
     set inputs [lmap phase $phases {expr {$amplitude * ($a * sin($phase) + $b * cos($phase)) / $norm}}]
-    set rows [lmap x $inputs {list $x [expr {$x * $x * $x}] 1.0}]
-    lassign [measure::least_squares $rows $charges] k1 k3 offset
+    set quadratures [lmap phase $phases {expr {$amplitude * ($a * cos($phase) - $b * sin($phase)) / $norm}}]
+    set rows [lmap x $inputs y $quadratures {list $x $y [expr {$x * $x * $x}] [expr {$x * $x * $y}] 1.0}]
+    set weights [measure::least_squares $rows $charges]
+    lassign $weights k1 - k3
     set residual 0.0
-    foreach x $inputs charge $charges {
-        set residual [expr {$residual + ($charge - $k1 * $x - $k3 * $x * $x * $x - $offset) ** 2}]
+    foreach row $rows charge $charges {
+        set fitted 0.0
+        foreach value $row weight $weights {
+            set fitted [expr {$fitted + $value * $weight}]
+        }
+        set residual [expr {$residual + ($charge - $fitted) ** 2}]
     }
     return [dict create \
         h3 [expr {$k3 / $k1}] \
@@ -473,7 +481,7 @@ proc ::blocks::parameters {header netlist vdd temperature folder} {
     # Read the sampler's third-order error
     set deck [file join $folder sampler.sp]
     set amplitude [dict get $parameters amplitude_v]
-    write_sampler $deck $header $netlist 32 $amplitude
+    write_sampler $deck $header $netlist 24 $amplitude
     simulate $deck
     set sampling [sampler_h3 [file join $folder charge.txt] $amplitude 4]
     dict set parameters h3 [dict get $sampling h3]

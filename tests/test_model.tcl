@@ -204,11 +204,9 @@ check ring_gain_60db {
 }
 
 # Settling of the first step
-# The kick moves I1 from 0 to 0.3 V in 36 ns. With tau 4.5 ns C2 takes 0.3 e^-8
-# short of it, with 0.01 V/ns INT1 slews 25.5 ns and falls 0.045 e^(-10.5/4.5)
-# short, and with 0.005 V/ns it slews the whole phase and falls 0.12 V short.
-# INT2 settles at once, so J is twice what C2 took, while I1 itself settles
-# fully as INT1 holds.
+# The kick moves I1 from 0 to 0.3 V in 36 ns. With tau 4.5 ns it keeps
+# 0.3 e^-8, with 0.01 V/ns it slews 25.5 ns and keeps 0.045 e^(-10.5/4.5),
+# and with 0.005 V/ns it slews the whole phase and keeps 0.12 V.
 check settling_first_step {
     foreach slew {1e300 0.01 0.005} want [list \
             [expr {0.3 - 0.3 * exp(-8.0)}] \
@@ -218,10 +216,7 @@ check settling_first_step {
         dict set parameters tau1_ns 4.5
         dict set parameters slew1_v_per_ns $slew
         set result [model::run $parameters [file join $work settling]]
-        set fault [near [expr {[lindex [dict get $result j] 0] / 2.0}] $want 1e-8 "sampled I1 with a slew of $slew V/ns"]
-        if {$fault eq ""} {
-            set fault [near [lindex [dict get $result i1] 0] 0.3 1e-8 "settled I1 with a slew of $slew V/ns"]
-        }
+        set fault [near [lindex [dict get $result i1] 0] $want 1e-8 "I1 with a slew of $slew V/ns"]
         if {$fault ne ""} {
             return $fault
         }

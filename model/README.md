@@ -6,10 +6,6 @@ clocks before and the T-structure's charge from J of the clock before, INT2
 integrates I1, and the quantizer compares J with its eight thresholds. Each
 integrator has the finite-gain pole and charge gain of a switched-capacitor
 integrator and settles over its phase with a time constant and a slew rate.
-The next stage (C2 after INT1, Ca and the quantizer after INT2) takes the
-output as the phase ends, still short of its target, while the integrator
-itself settles fully as it holds in the following phase. Its own state
-therefore keeps no settling error, but the sample that it passes on does.
 With the ideal parameters the loop obeys J = x + e[n-2], and
 `tests/test_model.tcl` checks that to 1 µV.
 
