@@ -6,8 +6,9 @@ specification and the plan. The first review found R1 to R9 and the second S1
 to S3. Every case of those two reviews was worked by hand or with small
 ideal-loop models. The first whole circuit was then reviewed by reading its
 cells, benches and measurement code and by running the modulator with more
-nodes saved, which found CR1 to CR17. Each case names the test or run that now
-covers it, or says that it is still open. Figures come from the runs named
+nodes saved, which found CR1 to CR17. The drawn core and the revised plan were
+reviewed in the same way, which found CR18 to CR28. Each case names the test
+or run that now covers it, or says that it is still open. Figures come from the runs named
 in the last column, listed with their results in the README's table of results.
 
 .. list-table::
@@ -58,8 +59,9 @@ in the last column, listed with their results in the README's table of results.
      - high
      - The agreement bench averages four transistor records against 64 model
        records, and the model takes the measured thresholds.
-     - Not built yet: the model and the agreement bench stand in
-       signoff/pending.
+     - The agreement bench (model_agreement, the mean of four samples at
+       tt). The model takes ideal thresholds, and the README gives the bias
+       that this leaves.
    * - R5
      - Sized from INT1's feedback factor, INT2 settles in 6 time constants,
        which shifts the ring by -0.21 % and lets the test-mode ring grow.
@@ -100,7 +102,9 @@ in the last column, listed with their results in the README's table of results.
        the noise budget left out.
      - low
      - C2 = 16 U; the model injects kT/C at C1, Cd, C2 and the T-structure.
-     - Not built yet: the model's noise terms stand in signoff/pending.
+     - The model's noise terms noise_in_v, noise_c2_v, noise_t_v and
+       noise_ota1_v, noise_ota2_v, printed by the model bench, and the
+       README's noise budget.
    * - S1
      - C1 tracks a moving input, so a switch resistance that changes with the
        signal gives third-order distortion. At ss_cold a 1 ns change of tau
@@ -130,8 +134,8 @@ in the last column, listed with their results in the README's table of results.
      - The agreement bench takes its four records at tone phases of 0, 22.5,
        45 and 67.5 degrees and spreads the model records over the same
        quadrant.
-     - Not built yet: the agreement bench stands in signoff/pending with this
-       rule in its entry.
+     - The agreement bench takes the phase from the sample's seed and runs
+       its 64 model records over the same quadrant.
    * - CR1
      - With the trapezoidal method at trtol=20 and the default maximum step,
        the comparators' hold latches flipped in the first time step after the
@@ -376,3 +380,97 @@ in the last column, listed with their results in the README's table of results.
      - f_ring_slow_hot uses ``at`` on the ss_cold corner. The resistor and
        capacitor crossings ran outside CI in a scratch copy with two added
        corners, and none failed, so none stands in signoff/pending.
+   * - CR18
+     - The middle node M carries 184 fF of wiring a side, a fifth of the
+       shunt arm, and no simulation varies it. 37 fF more moved every tt
+       ring sample by -0.335 %.
+     - high
+     - M on the array's top plates with its reset switch beside the array,
+       recentred, and a recorded ring run with M's wiring raised and lowered
+       by 20 %.
+     - Open. The core is not redrawn yet.
+   * - CR19
+     - At ss, 1.71 V and 125 C three of the f_ring row's 20 samples ring
+       below 2.985 MHz and every sample's ring grows, because INT2 settles
+       with 7.4 ns against 4.5 ns and the OTA's gain at swing is 48.3 dB.
+     - high
+     - Resize the OTA for 4.5 ns and the gain that the ring's measured
+       sensitivity asks for, and hold the decay below 1 in a project row.
+     - Open, with int2_settling and ota_gain in signoff/pending. The model
+       bench's loop run (the whole circuit in test mode) also rings with a
+       growing envelope at ss_cold and -40 C, 1.0019 a clock, nominal.
+   * - CR20
+     - CI had no room for the model and the agreement, and the agreement
+       as one command run would have taken about 2.7 hours.
+     - high
+     - The agreement row judges the mean of four samples, each one record,
+       so the records run side by side, and the benches are cut to what
+       their rows need.
+     - The agreement bench (benches/agreement.tcl) runs one record a sample
+       at tt. The power bench runs at tt only, the quantizer bench takes
+       147 clocks, and the README's CI budget replays the run order.
+   * - CR21
+     - The quantizer bench stepped each threshold by 20 mV, so its figure
+       could not show its margin.
+     - medium
+     - Read every threshold to 5 mV or better.
+     - The quantizer bench searches each threshold by 40, 20, 10 and 5 mV
+       steps driven by the comparator's own decisions, 147 clocks a run, and
+       reads past 50 mV where a threshold lies there.
+   * - CR22
+     - The kit holds two MIM mismatch figures six times apart.
+     - low
+     - None to the circuit. The figures assume the combined models'
+       0.47 %·um, and the model records its SNDR with the DAC's unit errors
+       widened to the device library's 2.8 %·um.
+     - The README's noise budget, a recorded run of scripts/noise_budget.tcl.
+   * - CR23
+     - The start-up bench loads o2 with 65 fF, Cc's bottom plate adds to
+       INT1's load in phase 1 unbudgeted, the quantizer bench's common modes
+       are typed in, and merge_fingers.tcl overwrites its input variable.
+     - low
+     - Mend each.
+     - Open.
+   * - CR24
+     - With the model and the agreement the replayed CI run takes about 117
+       minutes.
+     - high
+     - Cut what the rows allow, and carry the budget in the README in
+       signoff's run order.
+     - scripts/ci_budget.tcl replays a budget of runs eight at a time, and
+       the README gives the budget and the CI run that it predicted.
+   * - CR25
+     - One 512-clock record's SNDR is chaotic, so it cannot prove a change
+       harmless.
+     - high
+     - Prove changes by the loop's fit to its equations, the glitch count
+       and the ring, and give the record's spread.
+     - The modulator and agreement benches print loop_residual_mv and
+       loop_ring_mhz, the loop's equations fitted to each clock's I1 and J.
+       The model gives one record's spread over 64 tone phases in the
+       README.
+   * - CR26
+     - The agreement figure in 3.000 MHz +-150 kHz barely sees an error of
+       the model's resonance.
+     - high
+     - Hold the model's resonance within 0.05 % of the transistors' at the
+       same seed.
+     - The project row model_ring on the agreement bench, against the
+       resonance fitted to the record's own states.
+   * - CR27
+     - The OTA's 70 dB at swing does not fit the headroom at 1.71 V and
+       125 C, and the plan's sizing line was stale.
+     - high
+     - A headroom budget first, then tau at most 4.5 ns and the gain that
+       the ring's sensitivity asks for.
+     - Open, with CR19.
+   * - CR28
+     - The same seed gives other draws in another deck, so a block run's
+       mismatch is not the record's.
+     - medium
+     - Take the model's mismatch from the record's own deck or state the
+       bias.
+     - The model's loop run instantiates the circuit exactly as the record
+       does, so its ring and DAC units carry the record's draws at the same
+       seed. The sampler and OTA fixtures draw their own, and the model
+       takes ideal thresholds. The README states the agreement's bias.
