@@ -28,6 +28,8 @@ puts [format "ota_gain_db = %.2f" [dict get $blocks gain_db]]
 puts [format "tau_int1_ns = %.3f" [dict get $parameters tau1_ns]]
 puts [format "tau_int2_ns = %.3f" [dict get $parameters tau2_ns]]
 puts [format "sampler_h3 = %.5f" [dict get $parameters h3]]
+puts [format "sampler_h3_fit = %.5f" [dict get $blocks sampler h3_fit]]
+puts [format "sampler_h3_sigma = %.5f" [dict get $blocks sampler h3_sigma]]
 
 # Run 2^16 clocks with noise on
 # The noise seed follows the mismatch seed, so every sample draws its own.

@@ -346,8 +346,29 @@ proc ::blocks::sampler_h3 {path amplitude settle} {
         }
         set residual [expr {$residual + ($charge - $fitted) ** 2}]
     }
+
+    # Take h3 only where the fit resolves it
+    # The cube's standard error is the residual's rms over the part of the
+    # cube that the other terms cannot fit. A weight within three standard
+    # errors of zero is taken as zero, because a spur that the record cannot
+    # tell from its own residual would stand in the model as a real one.
+    set others [lmap row $rows {lreplace $row 2 2}]
+    set cubes [lmap row $rows {lindex $row 2}]
+    set projection [measure::least_squares $others $cubes]
+    set spread 0.0
+    foreach row $others cube $cubes {
+        set fitted 0.0
+        foreach value $row weight $projection {
+            set fitted [expr {$fitted + $value * $weight}]
+        }
+        set spread [expr {$spread + ($cube - $fitted) ** 2}]
+    }
+    set sigma [expr {sqrt($residual / ([llength $rows] - 5)) / sqrt($spread) / abs($k1)}]
+    set h3 [expr {$k3 / $k1}]
     return [dict create \
-        h3 [expr {$k3 / $k1}] \
+        h3 [expr {abs($h3) > 3.0 * $sigma ? $h3 : 0.0}] \
+        h3_fit $h3 \
+        h3_sigma $sigma \
         c1_f [expr {abs($k1) * 2e-12}] \
         residual_v [expr {sqrt($residual / [llength $charges]) / abs($k1)}]]
 }
