@@ -36,9 +36,11 @@ vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 rclock clock_source clk 100
 
 * test sequence, 2 ns after the clock edges as the logic's buffers drive it
-vtest test_source 0 pwl(0 0 {period+2n} 0 {period+2.2n} {vdd})
-vreset reset_source 0 pwl(0 0 {period+2n} 0 {period+2.2n} {vdd} {9*period+2n} {vdd} {9*period+2.2n} 0)
-vkick kick_source 0 pwl(0 0 {9*period+2n} 0 {9*period+2.2n} {vdd} {10*period+2n} {vdd} {10*period+2.2n} 0)
+* Test mode and reset already hold at the operating point, so the first clock
+* releases the reset and gives the kick.
+vtest test_source 0 {vdd}
+vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+vkick kick_source 0 pwl(0 0 2n 0 2.2n {vdd} {period+2n} {vdd} {period+2.2n} 0)
 rtest test_source test_on 100
 rreset reset_source reset_on 100
 rkick kick_source kick_on 100
@@ -58,15 +60,35 @@ cq6 q6 vss 10f
 cq7 q7 vss 10f
 cq8 q8 vss 10f
 
+* start in reset at the running common modes
+* The CMFB's sense capacitors give cmc no DC path, so an operating point of
+* its own leaves the outputs near ground. Hold the outputs at vcm and both cmc
+* nodes at vbref, read from a first operating point, so that the ring can be
+* kicked in the first clock.
+.param common_start={vdd/2} bias_start=0.7
+.ic v(xdut.o1p)={common_start} v(xdut.o1n)={common_start}
+.ic v(xdut.o2p)={common_start} v(xdut.o2n)={common_start}
+.ic v(xdut.xresonator.cmc1)={bias_start} v(xdut.xresonator.cmc2)={bias_start}
+
 * Hold the step to 1 ns. After the clock's corner ngspice steps a tenth of
 * the step before it, and with the default step the hold latches flipped
 * there. The run ends at the fit's twenty-fourth strobe.
 .options klu trtol=20
 .save v(xdut.o2p) v(xdut.o2n)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xdut.ph2)
-.tran {period/4} {35.25*period} 0 1n
+.save v(xdut.vcm) v(xdut.vbref)
+.tran {period/4} {26.25*period} 0 1n
 
 .control
+* read vcm and vbref, then restart with them
+op
+let common_op = v(xdut.vcm)
+let bias_op = v(xdut.vbref)
+echo "start from vcm $&common_op V and vbref $&bias_op V"
+alterparam common_start = $&common_op
+alterparam bias_start = $&bias_op
+reset
+
 run
 rusage trantime
 set wr_singlescale

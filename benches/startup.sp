@@ -62,14 +62,17 @@ print i(vbsense)
 
 save v(cm1s) v(cm2s) v(ibs) i(vdd) v(vcm)
 * Hold the step to 1 ns, as in every bench with the clocked switches.
-tran 2n 6u 0 1n
+* The record ends 3.5 us after the ramp, which leaves room for 3 us of
+* settling ahead of the final window.
+tran 2n 4.5u 0 1n
+rusage trantime
 
-* final values over the last microsecond
-meas tran cm1_end avg v(cm1s) from=5u to=6u
-meas tran cm2_end avg v(cm2s) from=5u to=6u
-meas tran ib_end avg v(ibs) from=5u to=6u
-meas tran idd_end avg i(vdd) from=5u to=6u
-meas tran vcm_end avg v(vcm) from=5u to=6u
+* final values over the last six clocks
+meas tran cm1_end avg v(cm1s) from=4u to=4.5u
+meas tran cm2_end avg v(cm2s) from=4u to=4.5u
+meas tran ib_end avg v(ibs) from=4u to=4.5u
+meas tran idd_end avg i(vdd) from=4u to=4.5u
+meas tran vcm_end avg v(vcm) from=4u to=4.5u
 
 * compare the end of the record with the operating point and vcm
 * A bias that has no running operating point counts as 100 % off.
@@ -100,14 +103,14 @@ if t_ib > t_last
   let t_last = t_ib
 end
 
-* A band left after 4.5 us means the record is too short to call settled,
-* and a bias or common mode far from its operating point has settled to the
-* wrong state, so neither prints a figure.
+* A band left inside the final window means the record is too short to call
+* settled, and a bias or common mode far from its operating point has settled
+* to the wrong state, so neither prints a figure.
 let settle = (t_last - 1e-6) * 1e6
 let idd = -idd_end * 1e3
 let ib_ua = ib_end * 1e2
 let ib_op_ua = ib_op * 1e6
-if t_last < 4.5e-6
+if t_last < 4e-6
   if bias_error <= 20
     if cm_error <= 100
       echo "settle_us = $&settle"

@@ -9,7 +9,7 @@ set period [expr {1.0 / 12e6}]
 # Strobe J mid phase 1, while INT2 holds, from two clocks after the kick
 puts "reading [file join $folder ring.txt]"
 set table [measure::read_table [file join $folder ring.txt]]
-set samples [join [measure::strobe $table {j} [expr {12.25 * $period}] $period 24]]
+set samples [join [measure::strobe $table {j} [expr {3.25 * $period}] $period 24]]
 
 set result [measure::ring $samples 12e6 24]
 puts [format "f_ring_mhz = %.6f" [expr {[dict get $result f_hz] / 1e6}]]
