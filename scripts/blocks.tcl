@@ -80,11 +80,12 @@ proc ::blocks::mim_units {netlist circuit} {
 # Write the loop run
 # The whole circuit in test mode, instantiated exactly as the modulator bench
 # instantiates it, so that a seed draws the same mismatch as in a transistor
-# record. The integrators start reset, the kick comes in the second clock,
-# and J is strobed mid phase 1 from 3.25 clocks after the kick.
+# record. The run starts in reset at the running common modes, as the ring
+# bench does, kicks in the first clock and strobes J mid phase 1 from 3.25
+# clocks on.
 proc ::blocks::write_loop {path header netlist strobes probes} {
     variable root
-    set clocks [expr {4.25 + $strobes}]
+    set clocks [expr {3.25 + $strobes}]
     set channel [open $path w]
     puts $channel "Laoring loop in test mode"
     puts $channel ".include \"$header\""
@@ -100,18 +101,32 @@ proc ::blocks::write_loop {path header netlist strobes probes} {
 
 * test sequence, 2 ns after the clock edges as the logic's buffers drive it
 vtest test_en 0 {vdd}
-vreset reset_source 0 pwl(0 {vdd} {period+2n} {vdd} {period+2.2n} 0)
-vkick kick_source 0 pwl(0 0 {period+2n} 0 {period+2.2n} {vdd} {2*period+2n} {vdd} {2*period+2.2n} 0)
+vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+vkick kick_source 0 pwl(0 0 2n 0 2.2n {vdd} {period+2n} {vdd} {period+2.2n} 0)
 rreset reset_source int_rst 100
 rkick kick_source kick 100
 
 xdut vdd vss inp inn refp refn clk test_en int_rst kick q8 q7 q6 q5 q4 q3 q2 q1 laoring
 
+* start in reset at the running common modes
+* The CMFB's sense capacitors give cmc no DC path, so the outputs start at
+* vcm and cmc at vbref of a first operating point.
+.param common_start={vdd/2} bias_start=0.7
+.ic v(xdut.o1p)={common_start} v(xdut.o1n)={common_start}
+.ic v(xdut.o2p)={common_start} v(xdut.o2n)={common_start}
+.ic v(xdut.xresonator.cmc1)={bias_start} v(xdut.xresonator.cmc2)={bias_start}
+
 .options klu trtol=20
-.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.ph1) v(xdut.ph2)
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.ph1) v(xdut.ph2) v(xdut.vcm) v(xdut.vbref)
 .tran {period/4} {$clocks*period} 0 1n
 
 .control
+op
+let common_op = v(xdut.vcm)
+let bias_op = v(xdut.vbref)
+alterparam common_start = \$&common_op
+alterparam bias_start = \$&bias_op
+reset
 run
 set wr_singlescale
 set wr_vecnames
@@ -461,7 +476,7 @@ proc ::blocks::parameters {header netlist vdd temperature folder} {
     set times [measure::column $table time]
     set j [lmap p [measure::column $table v(xdut.o2p)] n [measure::column $table v(xdut.o2n)] {expr {$p - $n}}]
     set strobes {}
-    for {set n 4} {$n < 14} {incr n} {
+    for {set n 3} {$n < 13} {incr n} {
         lappend strobes [measure::interpolate $times $j [expr {($n + 0.25) * $period}]]
     }
     set ring [measure::ring $strobes 12e6 10]
