@@ -362,11 +362,9 @@ proc ::blocks::sampler_h3 {path amplitude settle} {
         set residual [expr {$residual + ($charge - $fitted) ** 2}]
     }
 
-    # Take h3 only where the fit resolves it
-    # The cube's standard error is the residual's rms over the part of the
-    # cube that the other terms cannot fit. A weight within three standard
-    # errors of zero is taken as zero, because a spur that the record cannot
-    # tell from its own residual would stand in the model as a real one.
+    # Give the cube's standard error
+    # It is the residual's rms over the part of the cube that the other terms
+    # cannot fit. The residual is not white, so this error is a lower bound.
     set others [lmap row $rows {lreplace $row 2 2}]
     set cubes [lmap row $rows {lindex $row 2}]
     set projection [measure::least_squares $others $cubes]
@@ -381,7 +379,6 @@ proc ::blocks::sampler_h3 {path amplitude settle} {
     set sigma [expr {sqrt($residual / ([llength $rows] - 5)) / sqrt($spread) / abs($k1)}]
     set h3 [expr {$k3 / $k1}]
     return [dict create \
-        h3 [expr {abs($h3) > 3.0 * $sigma ? $h3 : 0.0}] \
         h3_fit $h3 \
         h3_sigma $sigma \
         c1_f [expr {abs($k1) * 2e-12}] \
@@ -519,8 +516,12 @@ proc ::blocks::parameters {header netlist vdd temperature folder} {
     set amplitude [dict get $parameters amplitude_v]
     write_sampler $deck $header $netlist 24 $amplitude
     simulate $deck
+    # The fit does not resolve the cube: on one tt seed it read +0.0049,
+    # -0.0045 and -0.0003 /V^2 at 0.4, 0.566 and 0.8 V, where a real cube
+    # reads the same at every level. The model therefore takes h3 as zero and
+    # the run prints the fit beside it.
     set sampling [sampler_h3 [file join $folder charge.txt] $amplitude 4]
-    dict set parameters h3 [dict get $sampling h3]
+    dict set parameters h3 0.0
 
     # Read the OTA's gain at swing and its input noise
     # The extracted core holds no ota subcircuit, so the schematic cell's
