@@ -61,6 +61,14 @@ puts [format "loop_residual_mv = %.2f" [expr {1000.0 * [dict get $fit residual_v
 puts [format "loop_ring_mhz = %.6f" [expr {[dict get $fit f_hz] / 1e6}]]
 puts "loop_dac_lag = [dict get $fit lag]"
 
+# Print the thresholds that the record's decisions show
+# A threshold with no strobe on one side of it prints nothing.
+foreach value [dict get $run thresholds] k {1 2 3 4 5 6 7 8} {
+    if {$value ne ""} {
+        puts [format "decided_thr_%d_mv = %.1f" $k [expr {1000.0 * $value}]]
+    }
+}
+
 # Derive the model at this corner and seed
 # The loop run instantiates the circuit as the record does, so its ring and
 # the DAC units carry the record's own mismatch draws. The sampler and OTA

@@ -615,11 +615,30 @@ proc ::blocks::read_record {folder vdd settle record} {
         for {set n $settle} {$n < $settle + $record - 1} {incr n} {
             lappend dac [expr {0.2 * [lindex $all [expr {$n - $lag}]]}]
         }
-        set fit [measure::fit_loop $i1 $j $dac $phases 12e6]
+        if {[catch {measure::fit_loop $i1 $j $dac $phases 12e6} fit]} {
+            continue
+        }
         dict set fit lag $lag
         if {$best eq "" || [dict get $fit residual_v] < [dict get $best residual_v]} {
             set best $fit
         }
     }
-    return [dict create codes $codes sndr $result glitches $glitches modes $modes fit $best]
+    if {$best eq ""} {
+        fail "the loop's equations fit the record at no DAC lag"
+    }
+
+    # Read the thresholds that the record's own decisions show
+    # J at each strobe (phase 1 rising) is paired with the code that the
+    # latches show 0.75 clocks later.
+    set decided [lmap pair [measure::at_rising $table {v(xdut.o2p) v(xdut.o2n)} v(xdut.ph1) [expr {$vdd / 2.0}]] {expr {[lindex $pair 0] - [lindex $pair 1]}}]
+    set first [expr {[llength $decided] - [llength $all]}]
+    set pairs {}
+    for {set n $settle} {$n < [llength $all]} {incr n} {
+        set index [expr {$n + $first - 1}]
+        if {$index >= 0 && $index < [llength $decided]} {
+            lappend pairs [list [lindex $decided $index] [lindex $all $n]]
+        }
+    }
+    return [dict create codes $codes sndr $result glitches $glitches modes $modes fit $best \
+        thresholds [measure::thresholds $pairs]]
 }

@@ -782,3 +782,54 @@ proc ::measure::fit_loop {i1 j dac phases fs} {
         residual_v [expr {sqrt($squares / (2.0 * ($count - 1)))}] \
         int1 $first int2 $second]
 }
+
+# Find a quantizer's thresholds from its decisions
+# Takes pairs of input and signed code (-4 to 4). Threshold k lies between
+# the inputs that gave a code below k - 4 and those that gave k - 4 or more.
+# It is placed mid-way in the interval that misclassifies the fewest pairs,
+# and a threshold with no pair on one side is returned as an empty element.
+proc ::measure::thresholds {pairs} {
+    if {[llength $pairs] == 0} {
+        error "measure: no decisions to read thresholds from"
+    }
+    set sorted [lsort -real -index 0 $pairs]
+    set result {}
+    for {set k 1} {$k <= 8} {incr k} {
+        set below 0
+        set above 0
+        foreach pair $sorted {
+            if {[lindex $pair 1] >= $k - 4} {
+                incr above
+            } else {
+                incr below
+            }
+        }
+        if {$below == 0 || $above == 0} {
+            lappend result {}
+            continue
+        }
+
+        # Slide the threshold up through the sorted inputs
+        # Past each input the count of misplaced pairs grows by one if that
+        # input gave the higher code and falls by one if it gave a lower one.
+        set errors $below
+        set best $errors
+        set place -1
+        set count [llength $sorted]
+        for {set index 0} {$index < $count} {incr index} {
+            incr errors [expr {[lindex $sorted $index 1] >= $k - 4 ? 1 : -1}]
+            if {$errors < $best} {
+                set best $errors
+                set place $index
+            }
+        }
+        if {$place < 0} {
+            lappend result [expr {[lindex $sorted 0 0] - 1e-3}]
+        } elseif {$place == $count - 1} {
+            lappend result [expr {[lindex $sorted end 0] + 1e-3}]
+        } else {
+            lappend result [expr {([lindex $sorted $place 0] + [lindex $sorted $place+1 0]) / 2.0}]
+        }
+    }
+    return $result
+}

@@ -899,6 +899,46 @@ check fit_loop_garbled {
     must_fail {measure::fit_loop $i1 $j $dac $phases 12e6} {no number}
 }
 
+# Thresholds from a quantizer's decisions
+# Inputs every 10 mV from -0.8 to 0.8 V are coded against thresholds that sit
+# 23 mV above the ideal ones, so each must be read within 5 mV of its place.
+proc decisions {shift} {
+    set pairs {}
+    for {set step -80} {$step <= 80} {incr step} {
+        set input [expr {$step / 100.0}]
+        set code -4
+        foreach ideal {-0.7 -0.5 -0.3 -0.1 0.1 0.3 0.5 0.7} {
+            if {$input > $ideal + $shift} {
+                incr code
+            }
+        }
+        lappend pairs [list $input $code]
+    }
+    return $pairs
+}
+
+check thresholds_known {
+    set read [measure::thresholds [lreverse [decisions 0.023]]]
+    foreach value $read ideal {-0.7 -0.5 -0.3 -0.1 0.1 0.3 0.5 0.7} {
+        set fault [near $value [expr {$ideal + 0.023}] 0.005 "threshold at $ideal V"]
+        if {$fault ne ""} {
+            return $fault
+        }
+    }
+}
+
+check thresholds_one_sided {
+    set pairs [lmap pair [decisions 0.0] {expr {[lindex $pair 0] < 0.65 ? $pair : [list 0.6 3]}}]
+    set read [measure::thresholds $pairs]
+    if {[lindex $read 7] ne ""} {
+        return "a threshold with no input above it read [lindex $read 7]"
+    }
+}
+
+check thresholds_empty {
+    must_fail {measure::thresholds {}} {no decisions}
+}
+
 if {[llength $missed] > 0} {
     puts "listed misses: [join $missed {, }]"
 }
