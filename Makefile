@@ -4,7 +4,7 @@ RTL := rtl/laoring_testmode.sv
 COSIM := build/cosim/laoring_testmode_cosim.so
 VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
 
-.PHONY: all cosim model lint logic-bench test layout extraction picture signoff clean
+.PHONY: all cosim model lint logic-bench test layout extraction picture signoff budget clean
 
 all: lint cosim model extraction
 
@@ -84,3 +84,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Run the model's noise budget on one model run's parameters
+# PARAMS is a model bench run's record/model.params, QUANTIZER a quantizer
+# bench run's run.log, MIM the factor on the DAC's unit errors.
+budget:
+	tclsh scripts/noise_budget.tcl $(PARAMS) build/budget $(QUANTIZER) $(MIM)

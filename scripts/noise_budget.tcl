@@ -123,7 +123,11 @@ foreach {name change factor} $terms {
     incr index
 }
 set whole [record $parameters [file join $folder whole]]
-puts [format "%-40s %10.2f" "all terms, as the model bench runs" $whole]
+puts [format "%-42s %8.2f" "all terms, as the model bench runs" $whole]
+if {[dict size $thresholds] > 0} {
+    set measured [record [dict merge $parameters $thresholds] [file join $folder measured]]
+    puts [format "%-42s %8.2f (SNDR %.2f dB)" "all terms, thresholds of the quantizer run" $measured [expr {-3.0 - $measured}]]
+}
 
 # Widen the MIM mismatch
 if {$mim_scale ne ""} {
@@ -134,7 +138,7 @@ if {$mim_scale ne ""} {
         dict set widened $name [expr {$mean + $mim_scale * ($value - $mean)}]
     }
     set total [record $widened [file join $folder mim]]
-    puts [format "%-40s %10.2f" "all terms, DAC unit errors x $mim_scale" $total]
+    puts [format "%-42s %8.2f" "all terms, DAC unit errors x $mim_scale" $total]
 }
 
 # Spread one transistor-length record over tone phases

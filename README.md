@@ -63,16 +63,21 @@ project against the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
-Build the logic for the cosimulation, draw the resonator core and extract it,
-then run the modulator at the typical corner:
+Build the logic for the cosimulation and the loop model, draw the resonator
+core and extract it, then run the modulator and the model at the typical
+corner:
 
 ```
 make all
 signoff sim signoff/laoring.toml modulator --corner tt
+signoff sim signoff/laoring.toml model --corner tt --samples 0
 ```
 
-`make all` needs Magic and the sky130A kit under `$PDK_ROOT`. `make picture`
-redraws `doc/resonator_layout.png` with KLayout.
+`make all` needs Magic, Icarus Verilog, Verilator and the sky130A kit under
+`$PDK_ROOT`. `make picture` redraws `doc/resonator_layout.png` with KLayout.
+`make budget PARAMS=F QUANTIZER=G MIM=5.96` runs the model's noise budget on
+the parameters that a model bench run wrote (its record/model.params) and the
+thresholds that a quantizer bench run printed (its run.log).
 
 Run the tests:
 
@@ -117,17 +122,38 @@ modulator_cpu).
 The ring bench simulates the core in test mode: the resonator, phases, DAC,
 bias and references, with the quantizer as INT2's load and the sampler muted.
 The sampler stays because its top plates still switch onto vg1 in phase 1.
-Without it the ring at tt moved by +0.022 %. The run ends at the fit's
-twenty-fourth strobe, 35.25 clocks after the start. Refitted to the first 24
-of their 40 strobes, the 61 ring runs of the CI run of commit 95ecc80 moved by
-0.023 % at most.
+Without it the ring at tt moved by +0.022 %. The run starts from an operating
+point with test mode and the integrator reset on, with o1 and o2 held at vcm
+and both cmc nodes at vbref of a first operating point, because the CMFB's
+sense capacitors give cmc no DC path and the outputs would otherwise start
+near 0.15 V. The first clock releases the reset and kicks, the fit takes 24
+strobes from 3.25 clocks on, and the run ends at 26.25 clocks. The earlier
+bench spent 8 reset clocks recovering from the railed start and ended at 35.25
+clocks. Side by side at tt the new bench took 82.0 s of CPU against 141.7 s,
+and read 3.011408 MHz against 3.011528 MHz (nominal). Over the 20 tt samples
+the two differed by -0.010 to +0.008 %, and the old bench given 16 reset
+clocks instead of 8 moved to within 0.001 % of the new one on the worst
+sample, so the difference was the old bench's unsettled start.
 
 The quantizer bench reads each threshold at the lowest and highest o2 common
-mode that the modulator bench shows at the strobes of the corner, on a rising
-and a falling staircase of six levels (plus or minus 10, 30 and 50 mV about
-the ideal threshold). A threshold that lies past 50 mV, the row's limit, reads
-60 mV off. That is 178 clocks, against 242 with levels at 90 mV as well, and
-63 s at tt with four other runs sharing the machine.
+mode that the modulator bench shows at the strobes of the corner. Each
+threshold gets nine clocks at each common mode. The input starts at the ideal
+threshold and steps by 40, 20, 10 and then 5 mV, up after a 0 and down after
+a 1 from the comparator under test, so every threshold is read rising and
+falling to 5 mV. The run is 147 clocks, and alone at tt it took 45.8 to 48.9 s
+against 49.3 to 52.2 s for the former 20 mV staircase of 178 clocks. A
+threshold past 50 mV reads its own value up to about 95 mV and 105 mV beyond
+that, so no threshold past the row's limit reads as a pass.
+
+The start-up bench records 4.5 us, a 1 us supply ramp and 42 clocks, and
+reads the final values over the last six clocks. It prints settle_us only if
+every band has been left before 4 us, which allows up to 3 us of settling
+against the slowest 2.15 us measured (ss_cold, -40 C). Its six runs gave the
+same figures as the 6 us record to 0.001 us and 0.25 mV, at 207 s of CPU a
+run against 282 s.
+
+The power bench runs at tt only, where its row is. Its glitch count at the
+other corners repeated the modulator record's.
 
 ### Loop-gain bench
 
@@ -169,7 +195,8 @@ and is caught by startup_bias.
 ### Simulation settings
 
 Every transient bench with the clocked switches runs the trapezoidal method at
-trtol=20 with `.tran`'s maximum step held to 1 ns. With the default step the
+trtol=20 with `.tran`'s maximum step held to 1 ns, and the modulator record
+(which the agreement bench runs too) to 2 ns. With the default step the
 comparators' hold latches flipped in the first step after the clock's edge,
 while the DAC followed q, and the modulator read 15.1 dB at tt in the CI run
 of commit ef4bb43 (the design-failure note "Hold latches flipping between
@@ -179,13 +206,144 @@ number of quantizer output changes while phase 2 is high, counted from the
 first fall of phase 2, and project rows hold it at 0 at every corner. The
 benches held the step to 0.5 ns at first. At 1 ns a 24-clock ring run takes a
 fifth fewer Newton iterations and rings 0.0002 % lower (the note "Hold latches
-flipping between strobes" gives the runs).
+flipping between strobes" gives the runs). The modulator record at 2 ns took
+2,465 s of transient analysis at tt against 2,679 s at 1 ns on the same
+loaded machine, with 89,134 time points against 102,220, and counted no
+glitch at tt, ss_cold or ff_hot. Its loop fit moved from 0.207 to 0.199 mV rms
+and its fitted resonance by -0.009 % at tt, and the fit read 0.46 and 0.28 mV
+rms at ss_cold and ff_hot (`signoff sim` runs of the modulator bench on
+commit 92e69e7 with the step changed, outside CI). The test-mode bench at
+2 ns moved its code at tt from 3 to 4 (code_error 0.74), so it keeps 1 ns.
 
 The quantizer bench keeps its 4 ns step and the default trtol, because its
 strobe is the clock source's own edge and its thresholds read the same with
 a 0.5 ns step at every corner, at two and a half times the CPU time. The
 test-mode bench sets xtrtol equal to trtol, since ngspice otherwise drops to
 trtol=1 once an XSPICE device is present.
+
+## Loop model
+
+`model/laoring_model.sv` is the real-number model of the loop, one state
+update a clock, and `model/README.md` lists its parameters. It carries the
+sampler's third-order term, each integrator's finite-gain pole and charge gain,
+its settling over the phase with a time constant and a slew rate, the
+T-structure, the eight thresholds, the DAC's sixteen unit weights and one clock
+of loop delay, and seeded kT/C and OTA noise. The model bench
+(`benches/model.tcl`) derives every parameter from block runs at the corner
+and seed of its run, then runs 2^16 model clocks of a -3 dBFS tone 27 bins
+above fs/4 and prints sndr_db in 3.000 MHz +-25 kHz, sfdr_dbc and every
+parameter that it used.
+
+| Parameter | Block run | What is read |
+|---|---|---|
+| c_t (CT/Cf1) | the whole circuit in test mode, kicked once, 10 strobes of J | the ring frequency; CT/Cf1 is stepped until the model rings there, because M's wiring and the strays across the small capacitors all add to CT |
+| tau1_ns, tau2_ns, slew1_v_per_ns, slew2_v_per_ns, t1_ns, t2_ns | the same run | each integrator's output in its integrating phases: the median time constant from three points of the exponential tail, the steepest slope and the phase's width |
+| dac_p1..8, dac_n1..8 | the same run | each DAC unit's capacitance as drawn at the seed, over the mean C1 unit of its side |
+| a_in, b_2, beta1, beta2 | the cells' unit counts | C1/Cf1, C2/Cf2 and each integrating phase's feedback factor without the OTA's input capacitance |
+| gain1, gain2 | the OTA and CMFB fixture of the loop-gain bench, AC at a 0.35 V output swing | the schematic OTA's gain, for both integrators, because the extracted core holds no ota subcircuit |
+| h3 | the sampler against an ideal integrator, 24 clocks of the -3 dBFS tone | the cube's weight in a fit of each clock's charge to the tone |
+| noise_ota1_v, noise_ota2_v | .noise of the same OTA fixture at 3 MHz | the input-referred density over a single pole's noise bandwidth 1/(4 tau), divided by beta |
+| noise_in_v, noise_c2_v, noise_t_v | the capacitances of the loop run | kT/C of C1 and Cd sampled and transferred (8kT/C1 at the input), of C2 (4kT/C2 at I1) and of the T-structure (4kT/CT at J) |
+
+Every noise figure is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in a transient.
+
+The loop run instantiates the circuit exactly as the modulator bench does, so
+at a given seed it draws the same mismatch as a transistor record. The model
+bench takes the quantizer's thresholds ideal, because threshold errors reach
+the output shaped like quantization noise, and each of its runs saves the
+quantizer bench's 147 clocks.
+
+### Noise budget
+
+The budget below comes from `tclsh scripts/noise_budget.tcl` on the
+parameters of one model bench run. Each term is added alone to the loop with
+noise off, an ideal DAC, ideal thresholds and CT set for a ring at exactly
+3.000 MHz. Terms far below the quantization noise are scaled up until they
+show and their power is scaled back, and each figure is the power mean of
+four tone phases a quadrant apart, because the loop's in-band noise moves by
+about half a dB with any small change of the record.
+
+The budget below is for the parameters of the model bench's run at tt, sample
+1, on the code of commit 7091e50, with h3 at zero as the bench now takes it
+(`make budget PARAMS=... QUANTIZER=... MIM=5.96`, outside CI). The thresholds are those that the quantizer bench
+read at tt, nominal (commit 3adeffc).
+
+| Term, 3.000 MHz +-25 kHz | Power (dBFS) |
+|---|---|
+| quantization, with the OTAs' gain and settling, an ideal DAC and a ring at 3.000 MHz | -77.7 |
+| kT/C at C1, Cd, C2 and the T-structure | -81.9 |
+| OTA noise of both integrators | -82.8 |
+| DAC unit mismatch | -96.3 |
+| the core's ring offset (3.0116 MHz) | -81.0 |
+| quantizer thresholds as measured | -82.7 |
+| all terms, ideal thresholds, as the model bench runs | -74.5 |
+| all terms, measured thresholds | -73.3 (SNDR 70.3 dB) |
+| all terms, DAC unit errors widened 5.96 times | -73.8 |
+
+The last row widens each DAC unit's error about the units' mean from the
+combined models' 0.47 %·um to the 2.8 %·um of the kit's device library, which
+the datasheet's figures do not assume. The ring's own spread under that
+figure is not widened, because the model takes its ring from the core.
+
+One 512-clock record of the same model, with noise off and the tone at
+3.0703125 MHz, read 48.9 to 60.7 dB in 3.000 MHz +-150 kHz over 64 tone
+phases, a mean of 53.1 dB and a standard deviation of 2.4 dB. That is the
+spread that sndr_tran_tt's single record carries against its 46 dB.
+
+### Model bench in numbers
+
+| Corner, 20 samples each | sndr_model (dB) | sfdr_dbc (dBc) |
+|---|---|---|
+| tt | 69.96 to 72.17 | 76.8 and more |
+| ss_cold | 71.36 to 73.82 | 79.1 and more |
+| ff_hot | 70.45 to 71.83 | 78.6 and more |
+
+These come from model bench runs outside CI (`signoff sim ... model --corner
+C`, commits 7091e50 at tt and b034d0d at ss_cold and ff_hot), their model
+records rerun with h3 at zero. A nominal run took 63 to 101 s of block runs
+and 7 to 11 s of model clocks with both FFTs on the shared machine (load 5 to
+10), and sample runs up to 350 s of block runs with the machine overloaded.
+Of the block runs the whole-circuit loop run took about 60 s, the sampler 10
+to 14 s and the OTA fixture 1 to 2 s.
+
+The model misses two things that the core shows. Its sampler term h3 is zero,
+because the sampler's block run does not resolve it (signoff/pending,
+sampler_h3, and the note "Sampler third-order term not resolved by its block
+run"). Its ring decays at ss_cold (0.99924 a clock, nominal) where the core's
+grows (1.0019), because it keeps each integrator's settling error in its state
+as the core does at tt, and the mechanism of the growth at slow silicon is not
+modelled (the note "Model ring growing where the core's decayed").
+
+## Agreement with the transistors
+
+The agreement bench (`benches/agreement.tcl`) runs at tt with four mismatch
+samples, and the locked row model_agreement judges the mean of their figures.
+Each sample writes the modulator bench's own deck with the tone at the phase
+that its seed selects (0, 22.5, 45 or 67.5 degrees), runs the 545-clock
+transistor record and reads it as the modulator bench does. It then derives
+the model's parameters at the same seed, runs 64 model records with noise off
+over the same quadrant at the record's signal level, and prints
+qnoise_delta_db, the record's in-band noise in 3.000 MHz +-150 kHz less the
+mean of the model's, in dB. signoff averages the four figures in dB, so the
+model's 64 are averaged in dB as well.
+
+The bench also fits the loop's equations to the record's own states, I1 mid
+phase 2 and J mid phase 1 of each clock with the codes and the tone, and
+prints loop_residual_mv and loop_ring_mhz. The project row model_ring holds
+the model's ring within 0.05 % of that resonance at each sample.
+
+The agreement's bias comes from what the model does not share with the
+record. The loop run that sets the model's ring and DAC units instantiates the
+circuit as the record does, so it draws the record's own mismatch. The
+sampler and OTA fixtures draw their own, but the OTA's gain and the sampler's
+term (zero) barely touch the in-band quantization noise. The model takes
+ideal thresholds, and the design review of the drawn core (CR28) found that
+about 9 mV of threshold draws moved the quadrant's mean noise by -0.6 to
++0.5 dB in the ideal loop. One model record's noise has a standard deviation
+of 2.0 to 2.8 dB over the quadrant, so the mean of four records has about 1.1
+to 1.4 dB, and by the same review a bias of 0.5 dB leaves a false failure of
+about 1 %.
 
 ## Drawn core
 
