@@ -12,7 +12,12 @@ What was ruled out
   clock. The DAC's levels fitted code by code deviate from a line by under
   0.3 mV, referred to the input. Giving the model the thresholds that each
   record's own decisions show moved the three figures by -0.2, -1.1 and -0.7
-  dB. The noisiest record (sample 4) also carries the largest offset into
+  dB. A model given each record's own fitted loop coefficients (the INT1 and
+  INT2 equations above, with ideal thresholds) read +1.75 and +5.62 dB for
+  samples 1 and 4 and -3.07 dB for the nominal record, so even the record's
+  own linear equations leave most of the gap, and the records' spread about
+  the model's mean (2.0 to 2.8 dB for one record) may hold most of it. The
+  noisiest record (sample 4) also carries the largest offset into
   INT1, 9.6 mV a clock against 0.5 mV and 3.4 mV for the other two, but an
   offset of that size shifts J against the thresholds by about 10 mV, which
   the threshold runs above already cover.
