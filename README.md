@@ -23,38 +23,50 @@ and Verilator.
 
 ## Results
 
-The figures below come from `signoff run signoff/laoring.toml` in the CI run of
-commit 0952c7b on 8 cores, on a clean clone with an empty HOME, except where a
-row names another run. Every bench simulates the drawn resonator core from its
-extraction (capacitance only) and the other blocks from their schematics.
-signoff marks these rows "met on the schematic" because the other blocks are
-not drawn. No figure is from a model yet. Rows marked open are in
+The figures below come from `signoff run signoff/laoring.toml` in a run of
+`.ci/run` on a clean clone of commit b5ea442 on 8 cores, with an empty HOME,
+except where a row names another run. Every bench simulates the drawn
+resonator core from its extraction (capacitance only) and the other blocks
+from their schematics. signoff marks these rows "met on the schematic"
+because the other blocks are not drawn. Rows marked open are in
 `signoff/pending`.
 
 | Row | Limit | Measured | Kind | Status |
 |---|---|---|---|---|
-| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 55.9 dB | extracted core | met |
-| SNDR, every corner (sndr_tran) | >= 44 dB | 55.9 (tt), 51.6 (ss_cold), 49.6 (ff_hot) dB | extracted core | met |
-| Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | extracted core | met |
-| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0078 to 3.0132 (tt), 2.9882 to 3.0127 (ss_cold), 3.0001 to 3.0046 (ff_hot) MHz | extracted core | met |
-| Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9895 MHz | extracted core | met |
-| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.1 to 0.2 (tt), 0.1 (ss_cold), 0.1 to 0.2 (ff_hot) LSB | schematic | met |
+| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 53.8 dB | extracted core | met |
+| SNDR, every corner (sndr_tran) | >= 44 dB | 53.8 (tt), 55.1 (ss_cold), 51.8 (ff_hot) dB | extracted core | met |
+| Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner and the agreement's four records included | extracted core | met |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0076 to 3.0131 (tt), 2.9882 to 3.0126 (ss_cold), 3.0002 to 3.0046 (ff_hot) MHz | extracted core | met |
+| Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9893 MHz | extracted core | met |
+| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.0875 to 0.1625 (tt), 0.0625 to 0.1375 (ss_cold), 0.1375 to 0.1875 (ff_hot) LSB, read to 5 mV | schematic | met |
 | Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 71.4 to 78.7, INT2 73.2 to 78.5 deg | extracted core | met |
 | Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 86.4 to 90.8 deg | extracted core | met |
 | Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 73.5 to 78.6 deg | extracted core | met |
-| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 1.02 to 2.15 us, bias within 1.27 %, common modes within 3.9 mV | extracted core | met |
+| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 1.02 to 2.15 us, bias within 1.26 %, common modes within 4.1 mV | extracted core | met |
 | Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.01125 (tt, code 3), 2.99625 (ss_cold, code -1), 3.00375 (ff_hot, code 1) MHz | extracted core | met |
 | Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | -0.22 (tt), 0.01 (ss_cold), 0.23 (ff_hot) | extracted core | met |
 | Power, tt (power) | <= 7 mW | 4.38 mW | extracted core | met |
+| SNDR, 3.000 MHz +- 25 kHz, -3 dBFS, 20 mismatch seeds a corner (sndr_model) | >= 64 dB | 69.96 to 72.17 (tt), 71.46 to 73.73 (ss_cold), 69.97 to 72.89 (ff_hot) dB | model | met |
+| SNDR of the model at tt, nominal (sndr_model_typical, project row) | >= 64 dB | 72.24 dB | model | met |
+| SNDR of the model, stretch (sndr_model_stretch) | 68 dB | 69.96 dB worst | model | printed |
+| In-band SFDR of the model, stretch (sfdr_model_stretch) | 75 dBc | 76.8 dBc worst | model | printed |
+| In-band quantization noise of four transistor records less the model's (model_agreement) | -3 to 3 dB, mean of four | +3.94 dB (+2.69, +5.09, +1.91, +6.07) | extracted core against model | open |
+| Model's ring against the resonance fitted to each record (model_ring, project row) | -0.05 to 0.05 % | +0.069, +0.020, +0.020, +0.051 % | extracted core against model | open |
 | Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
 | Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
 | Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
-| SNDR and SFDR of the model, model agreement | see the specification | not built | model | open |
 | Logic reset test, logic flow | see the specification | not built | logic | open |
 
-That CI run ended with SIGNOFF OPEN for signoff/laoring.toml, every failure on
-the pending list (the model, the agreement bench, the logic's reset test and
-flow), and SIGNOFF PASS for signoff/resonator.toml. It passed in 4,778 s.
+That run ended with SIGNOFF OPEN for signoff/laoring.toml in 5,335 s, every
+failure on the pending list (the agreement, the model's ring, the logic's
+reset test and flow), with both planted faults caught, and SIGNOFF PASS for
+signoff/resonator.toml in 123 s. `.ci/run` passed in 5,519 s.
+
+The sndr_tran figures come from single 512-clock records, which are chaotic:
+one record of the model at tt read 48.9 to 60.7 dB in 3.000 MHz +-150 kHz over
+64 tone phases (standard deviation 2.4 dB, see "Noise budget"). A change is
+therefore proven by the loop's fit to its equations (loop_residual_mv,
+loop_ring_mhz), the glitch count and the ring, never by one record's SNDR.
 
 ## Running it
 
@@ -91,33 +103,72 @@ make test
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at every
-corner and sample that its rows ask for, except the loop-gain bench, which is
-a Tcl command (see below). The times are wall-clock seconds from the start to
-the end of each run's folder in the CI run of commit 0952c7b, with eight runs
-sharing the 8 cores. The modulator's CPU time per clock is its own figure,
-cpu_s_per_clock.
+corner and sample that its rows ask for, except the loop-gain, model and
+agreement benches, which are Tcl commands (see below). The times are
+wall-clock seconds from the first to the last file of each run's folder in
+the CI run of commit b5ea442, with eight runs sharing the 8 cores. The
+modulator's CPU time per clock is its own figure, cpu_s_per_clock.
 
 | Bench | Figures | Runs | Seconds a run | Minutes allowed |
 |---|---|---|---|---|
-| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, o2_cm_low_mv, o2_cm_high_mv, cpu_s_per_clock (4.50 to 4.55) | 3 | 2,475 (2,489 at most) | 90 |
-| testmode | f_code_mhz, code, valid, f_ring_acquired_mhz, code_of_ring, code_error, code_glitches | 3 | 996 (1,042 at most) | 60 |
-| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 61 | 156 (182 at most) | 15 |
-| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 60 (89 at most) | 10 |
-| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | 47 (60 at most) | 5 |
-| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 321 (401 at most) | 15 |
-| power | power_mw, reference_power_mw, code_glitches | 3 | 325 (334 at most) | 20 |
-| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 13 (15 at most) | 5 |
+| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, o2_cm_low_mv, o2_cm_high_mv, loop_residual_mv, loop_ring_mhz, loop_decay_per_clock, loop_dac_lag, cpu_s_per_clock (4.11 to 4.25) | 3 | 2,297 (2,330 at most) | 90 |
+| agreement | qnoise_delta_db, ring_delta_pct, record_sndr_db, record_noise_dbfs, model_noise_dbfs, model_sigma_db, loop_residual_mv, loop_ring_mhz, core_ring_mhz, model_ring_mhz, decided_thr_k_mv, code_glitches | 4 | 2,325 (2,389 at most) | 100 |
+| testmode | f_code_mhz, code, valid, f_ring_acquired_mhz, code_of_ring, code_error, code_glitches | 3 | 1,138 (1,167 at most) | 60 |
+| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 61 | 97 (122 at most) | 15 |
+| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 62 (88 at most) | 10 |
+| model | sndr_db, sfdr_dbc, signal_dbfs, noise_dbfs, every parameter, core and model ring and decay, block_s, model_s | 61 | 69 (84 at most) | 10 |
+| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | 47 (71 at most) | 5 |
+| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 215 (267 at most) | 15 |
+| power | power_mw, reference_power_mw, code_glitches | 1 | 342 | 20 |
+| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 10 (13 at most) | 5 |
 | logic | mismatches | 1 | under 1 | 5 |
 
-That sign-off took 4,580 s for signoff/laoring.toml, its planted fault
-included (308 s), and 151 s for signoff/resonator.toml. With the 0.5 ns
-step, the 40-strobe ring and eight levels a staircase, signoff/laoring.toml
-was still running two hours after it started in the CI run of commit 95ecc80,
-where a modulator run took 3,770 s (6.8 s a clock), a ring run 340 s and a
-quantizer run 134 s, and the CI of commit 57d4bea did not finish within its
-7,200 s. Run alone on the idle machine, the modulator bench at tt cost 3.37 s
-a clock (commit e66529d), still above the aim of 3 s (signoff/pending,
-modulator_cpu).
+### CI budget
+
+signoff starts the runs of a configuration in the order of its rows, the
+locked rows first, eight at a time, so the longest runs that a late row asks
+for set the tail. `doc/ci_budget.txt` lists the runs in that order, and
+`tclsh scripts/ci_budget.tcl doc/ci_budget.txt` replays them on eight cores.
+With the seconds above it gives the following.
+
+| Bench, in run order | Runs | Seconds a run | Core-seconds | Ends at (s) |
+|---|---|---|---|---|
+| modulator | 3 | 2,297 | 6,891 | 2,297 |
+| agreement | 4 | 2,325 | 9,300 | 2,325 |
+| ring | 60 | 97 | 5,820 | 2,810 |
+| quantizer | 120 | 62 | 7,440 | 3,708 |
+| stability | 6 | 47 | 282 | 3,744 |
+| startup | 6 | 215 | 1,290 | 3,940 |
+| testmode | 3 | 1,138 | 3,414 | 5,050 |
+| power | 1 | 342 | 342 | 5,050 |
+| model | 60 | 69 | 4,140 | 5,050 |
+| logic, switches, slow-hot ring, typical model | 6 | 1 to 97 | 197 | 5,050 |
+| planted faults (start-up at six settings, DAC at tt) | 7 | 69 to 215 | 1,359 | 5,265 |
+
+That is 40,475 core-seconds and 5,265 s, against 5,012 s for the rows and
+323 s for the faults (5,335 s) in the CI run itself. Before that run the same
+replay with seconds estimated from runs outside CI (model 120 s and agreement
+2,420 s a run) predicted 5,669 s. The whole `.ci/run` adds about 60 s of
+installing, building and testing and 123 s for signoff/resonator.toml, which gave 5,519 s.
+
+The specification aims at 30 minutes for CI. That aim is not met and cannot
+be with its rows: the 545-clock transistor records of sndr_tran and
+model_agreement alone take about 38 minutes each in CI (4.1 to 4.3 s of CPU a
+clock), and seven of them start together on eight cores. The budget holds the
+run within 100 minutes. The room for the model and the agreement came from
+the ring bench's start from an initial condition (97 s a run against 156 s),
+the power bench at tt only (two runs of 325 s), the start-up record of 4.5 us
+(215 s against 321 s), the quantizer's search (147 clocks against 178), the
+modulator record's 2 ns step (2,297 s against 2,475 s), and a model run of
+about 70 s that measures both OTAs in the loop run it needs for the ring
+anyway and takes no threshold run of its own.
+
+Before this budget, with the 0.5 ns step, the 40-strobe ring and eight levels
+a staircase, signoff/laoring.toml was still running two hours after it
+started in the CI run of commit 95ecc80, and the CI of commit 57d4bea did not
+finish within its 7,200 s. Run alone on the idle machine, the modulator bench
+at tt cost 3.37 s a clock at 1 ns (commit e66529d), above the aim of 3 s
+(signoff/pending, modulator_cpu).
 
 The ring bench simulates the core in test mode: the resonator, phases, DAC,
 bias and references, with the quantizer as INT2's load and the sampler muted.
@@ -295,15 +346,13 @@ spread that sndr_tran_tt's single record carries against its 46 dB.
 
 | Corner, 20 samples each | sndr_model (dB) | sfdr_dbc (dBc) |
 |---|---|---|
-| tt | 69.96 to 72.17 | 76.8 and more |
-| ss_cold | 71.36 to 73.82 | 79.1 and more |
-| ff_hot | 70.45 to 71.83 | 78.6 and more |
+| tt | 69.96 to 72.17 | 76.8 to 87.6 |
+| ss_cold | 71.46 to 73.73 | 80.2 to 89.8 |
+| ff_hot | 69.97 to 72.89 | 78.5 to 88.8 |
 
-These come from model bench runs outside CI (`signoff sim ... model --corner
-C`, commits 7091e50 at tt and b034d0d at ss_cold and ff_hot), their model
-records rerun with h3 at zero. A nominal run took 63 to 101 s of block runs
-and 7 to 11 s of model clocks with both FFTs on the shared machine (load 5 to
-10), and sample runs up to 350 s of block runs with the machine overloaded.
+These come from the CI run of commit b5ea442. A model run took 69 s there (84
+s at most), and nominal runs on the shared machine outside CI (load 5 to 10)
+took 63 to 101 s of block runs and 7 to 11 s of model clocks with both FFTs.
 Of the block runs the whole-circuit loop run took about 60 s, the sampler 10
 to 14 s and the OTA fixture 1 to 2 s.
 
