@@ -61,7 +61,7 @@ in the last column, listed with their results in the README's table of results.
        records, and the model takes the measured thresholds.
      - The agreement bench (model_agreement, the mean of four samples at
        tt). The model takes ideal thresholds, and the README gives the bias
-       that this leaves.
+       that this leaves. Open: the CI run of b5ea442 read +3.94 dB.
    * - R5
      - Sized from INT1's feedback factor, INT2 settles in 6 time constants,
        which shifts the ring by -0.21 % and lets the test-mode ring grow.
@@ -456,7 +456,8 @@ in the last column, listed with their results in the README's table of results.
      - Hold the model's resonance within 0.05 % of the transistors' at the
        same seed.
      - The project row model_ring on the agreement bench, against the
-       resonance fitted to the record's own states.
+       resonance fitted to the record's own states. Open: in the CI run of
+       b5ea442 two of the four samples missed, at +0.069 and +0.051 %.
    * - CR27
      - The OTA's 70 dB at swing does not fit the headroom at 1.71 V and
        125 C, and the plan's sizing line was stale.

@@ -457,4 +457,5 @@ only while valid is high: a dead resonator leaves valid low and the code at 0.
 ## Design documents
 
 - `doc/design_review.rst` holds the review of the plan and the run that covers each case.
-- `doc/notes/` holds a short note on each design failure met, with its cause and fix.
+- `doc/notes/` holds a short note on each design failure met, with its cause and fix, or with what was ruled out where the cause is not found.
+- `model/README.md` lists the loop model's parameters and its harness.
