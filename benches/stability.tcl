@@ -363,22 +363,9 @@ wrdata ${stem}_i.txt re im
 
 # Run one deck and check its log
 proc simulate {deck} {
-    global folder
-    set log [file rootname $deck].log
-    puts "running [file tail $deck]"
-    set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on [file tail $deck]: $message (see $log)"
+    if {[catch {blocks::simulate $deck} message]} {
+        fail $message
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|singular matrix|timestep too small|aborted|no convergence|is not a valid|undefined|unable to open|cannot open} $line]} {
-            fail "[file tail $deck]: $line (see $log)"
-        }
-    }
-    puts [format "%s ran in %.1f s" [file tail $deck] [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 # Read one probe run

@@ -353,14 +353,7 @@ proc ::blocks::sampler_h3 {path amplitude settle} {
     set rows [lmap x $inputs y $quadratures {list $x $y [expr {$x * $x * $x}] [expr {$x * $x * $y}] 1.0}]
     set weights [measure::least_squares $rows $charges]
     lassign $weights k1 - k3
-    set residual 0.0
-    foreach row $rows charge $charges {
-        set fitted 0.0
-        foreach value $row weight $weights {
-            set fitted [expr {$fitted + $value * $weight}]
-        }
-        set residual [expr {$residual + ($charge - $fitted) ** 2}]
-    }
+    set residual [measure::fit_squares $rows $weights $charges]
 
     # Give the cube's standard error
     # It is the residual's rms over the part of the cube that the other terms
@@ -368,14 +361,7 @@ proc ::blocks::sampler_h3 {path amplitude settle} {
     set others [lmap row $rows {lreplace $row 2 2}]
     set cubes [lmap row $rows {lindex $row 2}]
     set projection [measure::least_squares $others $cubes]
-    set spread 0.0
-    foreach row $others cube $cubes {
-        set fitted 0.0
-        foreach value $row weight $projection {
-            set fitted [expr {$fitted + $value * $weight}]
-        }
-        set spread [expr {$spread + ($cube - $fitted) ** 2}]
-    }
+    set spread [measure::fit_squares $others $projection $cubes]
     set sigma [expr {sqrt($residual / ([llength $rows] - 5)) / sqrt($spread) / abs($k1)}]
     set h3 [expr {$k3 / $k1}]
     return [dict create \

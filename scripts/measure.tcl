@@ -169,21 +169,18 @@ proc ::measure::bin_powers {values} {
     return $powers
 }
 
-# SNDR and in-band noise of a record
-# The band is centre +- half_band. The tone is the strongest in-band bin with its
-# two neighbours, which hold a Hann window's main lobe. Full scale is a sine of
-# amplitude full_scale.
-proc ::measure::sndr {values fs centre half_band {full_scale 4.0}} {
-    set count [llength $values]
-    set powers [bin_powers $values]
+# Find a band's bins and its tone
+# Takes the bin powers of a whole record and returns the lowest and highest
+# bin of centre +- half_band, the strongest bin between them and the bin
+# width. A tone at the band's edge is refused, because its main lobe is cut.
+proc ::measure::tone_band {powers fs centre half_band} {
+    set count [llength $powers]
     set resolution [expr {double($fs) / $count}]
     set low [expr {int(ceil(($centre - $half_band) / $resolution - 1e-9))}]
     set high [expr {int(floor(($centre + $half_band) / $resolution + 1e-9))}]
     if {$low < 1 || $high >= $count / 2} {
         error "measure: the band from bin $low to $high is not inside the first Nyquist zone"
     }
-
-    # Find the tone
     set peak $low
     for {set bin $low} {$bin <= $high} {incr bin} {
         if {[lindex $powers $bin] > [lindex $powers $peak]} {
@@ -193,6 +190,17 @@ proc ::measure::sndr {values fs centre half_band {full_scale 4.0}} {
     if {$peak <= $low || $peak >= $high} {
         error "measure: the strongest in-band bin $peak lies at the band's edge, so its main lobe is cut"
     }
+    return [list $low $high $peak $resolution]
+}
+
+# SNDR and in-band noise of a record
+# The band is centre +- half_band. The tone is the strongest in-band bin with its
+# two neighbours, which hold a Hann window's main lobe. Full scale is a sine of
+# amplitude full_scale.
+proc ::measure::sndr {values fs centre half_band {full_scale 4.0}} {
+    set count [llength $values]
+    set powers [bin_powers $values]
+    lassign [tone_band $powers $fs $centre $half_band] low high peak resolution
 
     # Sum signal and noise bins
     set signal 0.0
@@ -244,23 +252,7 @@ proc ::measure::sfdr {values fs centre half_band} {
         }
     }
     set powers [bin_powers $values]
-    set resolution [expr {double($fs) / $count}]
-    set low [expr {int(ceil(($centre - $half_band) / $resolution - 1e-9))}]
-    set high [expr {int(floor(($centre + $half_band) / $resolution + 1e-9))}]
-    if {$low < 1 || $high >= $count / 2} {
-        error "measure: the band from bin $low to $high is not inside the first Nyquist zone"
-    }
-
-    # Find the tone
-    set peak $low
-    for {set bin $low} {$bin <= $high} {incr bin} {
-        if {[lindex $powers $bin] > [lindex $powers $peak]} {
-            set peak $bin
-        }
-    }
-    if {$peak <= $low || $peak >= $high} {
-        error "measure: the strongest in-band bin $peak lies at the band's edge, so its main lobe is cut"
-    }
+    lassign [tone_band $powers $fs $centre $half_band] low high peak resolution
 
     # Find the largest other bin
     set signal 0.0
@@ -673,6 +665,19 @@ proc ::measure::least_squares {rows targets} {
     return $result
 }
 
+# Sum the squared residuals of a least-squares fit
+proc ::measure::fit_squares {rows weights targets} {
+    set squares 0.0
+    foreach row $rows target $targets {
+        set fitted 0.0
+        foreach value $row weight $weights {
+            set fitted [expr {$fitted + $value * $weight}]
+        }
+        set squares [expr {$squares + ($target - $fitted) ** 2}]
+    }
+    return $squares
+}
+
 # Interpolate a column at one time
 # The times must rise. A time past either end takes the end value.
 proc ::measure::interpolate {times values time} {
@@ -740,14 +745,7 @@ proc ::measure::fit_loop {i1 j dac phases fs} {
         lappend targets [lindex $i1 $n]
     }
     set first [least_squares $rows $targets]
-    set squares 0.0
-    foreach row $rows target $targets {
-        set fitted 0.0
-        foreach value $row weight $first {
-            set fitted [expr {$fitted + $value * $weight}]
-        }
-        set squares [expr {$squares + ($target - $fitted) ** 2}]
-    }
+    set squares [fit_squares $rows $first $targets]
     set rows {}
     set targets {}
     for {set n 1} {$n < $count} {incr n} {
@@ -755,13 +753,7 @@ proc ::measure::fit_loop {i1 j dac phases fs} {
         lappend targets [lindex $j $n]
     }
     set second [least_squares $rows $targets]
-    foreach row $rows target $targets {
-        set fitted 0.0
-        foreach value $row weight $second {
-            set fitted [expr {$fitted + $value * $weight}]
-        }
-        set squares [expr {$squares + ($target - $fitted) ** 2}]
-    }
+    set squares [expr {$squares + [fit_squares $rows $second $targets]}]
 
     # Find the poles
     lassign $first g d k
