@@ -456,8 +456,13 @@ in the last column, listed with their results in the README's table of results.
      - Hold the model's resonance within 0.05 % of the transistors' at the
        same seed.
      - The project row model_ring on the agreement bench, against the
-       resonance fitted to the record's own states. Open: in the CI run of
-       b5ea442 two of the four samples missed, at +0.069 and +0.051 %.
+       resonance fitted to the record's own states. In the CI run of
+       b5ea442 two of the four samples missed, at +0.069 and +0.051 %,
+       because the linear fit was biased by the T-structure's nonlinear
+       charge; with a cubic column in the fit the same records read +0.003
+       to -0.025 % (the note "Loop fit biased by the resonator's nonlinear
+       charge"). The model's missing cubic stays open as
+       resonator_charge_cubic.
    * - CR27
      - The OTA's 70 dB at swing does not fit the headroom at 1.71 V and
        125 C, and the plan's sizing line was stale.

@@ -717,11 +717,16 @@ proc ::measure::mean {values} {
 # Fit the loop's equations to its states
 # Takes I1 and J of each clock, the input-referred DAC value that entered
 # INT1 in that clock, and the input tone's phase in that clock, and fits
-#   I1[n] = g I1[n-1] + d J[n-1] + k dac[n] + s sin + c cos + o
+#   I1[n] = g I1[n-1] + d J[n-1] + h J[n-1]^3 + k dac[n] + s sin + c cos + o
 #   J[n]  = a J[n-1] + b I1[n] + o'
-# by least squares. The poles of the state matrix [[g, d], [b g, a + b d]]
-# give the resonance. Returns f_hz, decay, the rms residual in volts and the
-# coefficients.
+# by least squares. The cubic term takes up the part of the T-structure's
+# charge that does not follow J linearly; left out, that part projects onto
+# the correlated I1, J and DAC columns and moves g and d (see the note
+# "Loop fit biased by the resonator's nonlinear charge"). The least-squares
+# line through d J + h J^3 over the record's own J is d + h E[J^4]/E[J^2],
+# which gives the coupling de of the record's signal level. The poles of the
+# state matrix [[g, de], [b g, a + b de]] give the resonance. Returns f_hz,
+# decay, the rms residual in volts, the coefficients and de.
 proc ::measure::fit_loop {i1 j dac phases fs} {
     variable pi
     set count [llength $i1]
@@ -739,10 +744,18 @@ proc ::measure::fit_loop {i1 j dac phases fs} {
     # Fit INT1, then INT2
     set rows {}
     set targets {}
+    set fourth 0.0
+    set second_moment 0.0
     for {set n 1} {$n < $count} {incr n} {
         set phase [lindex $phases $n]
-        lappend rows [list [lindex $i1 $n-1] [lindex $j $n-1] [lindex $dac $n] [expr {sin($phase)}] [expr {cos($phase)}] 1.0]
+        set resonator [lindex $j $n-1]
+        lappend rows [list [lindex $i1 $n-1] $resonator [lindex $dac $n] [expr {sin($phase)}] [expr {cos($phase)}] 1.0 [expr {$resonator ** 3}]]
         lappend targets [lindex $i1 $n]
+        set fourth [expr {$fourth + $resonator ** 4}]
+        set second_moment [expr {$second_moment + $resonator ** 2}]
+    }
+    if {$second_moment <= 0.0} {
+        error "measure: J is zero in every clock, so the loop fit has nothing to fit"
     }
     set first [least_squares $rows $targets]
     set squares [fit_squares $rows $first $targets]
@@ -755,10 +768,11 @@ proc ::measure::fit_loop {i1 j dac phases fs} {
     set second [least_squares $rows $targets]
     set squares [expr {$squares + [fit_squares $rows $second $targets]}]
 
-    # Find the poles
-    lassign $first g d k
+    # Find the poles at the record's own level
+    lassign $first g d k - - - h
     lassign $second a b
-    set trace [expr {$g + $a + $b * $d}]
+    set coupling [expr {$d + $h * $fourth / $second_moment}]
+    set trace [expr {$g + $a + $b * $coupling}]
     set determinant [expr {$g * $a}]
     if {$determinant <= 0.0} {
         error "measure: the loop fit gives a determinant of $determinant, so it holds no resonance"
@@ -772,7 +786,7 @@ proc ::measure::fit_loop {i1 j dac phases fs} {
         f_hz [expr {acos($cosine) * $fs / (2.0 * $pi)}] \
         decay $radius \
         residual_v [expr {sqrt($squares / (2.0 * ($count - 1)))}] \
-        int1 $first int2 $second]
+        int1 $first int2 $second coupling $coupling]
 }
 
 # Find a quantizer's thresholds from its decisions

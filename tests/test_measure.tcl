@@ -795,8 +795,9 @@ check interpolate_known {
 # INT1 and INT2 follow the architecture's equations with a finite-gain pole
 # on each state and CT/Cf1 off by a known factor, driven by a tone and a
 # pseudo-random three-level DAC, so the fit must find the poles that the
-# coefficients give.
-proc loop_states {count scale leak} {
+# coefficients give. The T-structure's charge may carry a cubic term,
+# CT/Cf1 (J + cubic J^3).
+proc loop_states {count scale leak {cubic 0.0}} {
     global pi
     set i1 {}
     set j {}
@@ -809,7 +810,7 @@ proc loop_states {count scale leak} {
         set state [expr {(1103515245 * $state + 12345) % 2147483648}]
         set d [expr {0.2 * (($state >> 16) % 3 - 1)}]
         set phase [expr {2.0 * $pi * 3.0703125e6 * $n / 12e6 + 0.3}]
-        set u [expr {$leak * $u - $scale * $v + 0.5 * (0.3 * sin($phase) + $d)}]
+        set u [expr {$leak * $u - $scale * ($v + $cubic * $v ** 3) + 0.5 * (0.3 * sin($phase) + $d)}]
         set v [expr {$leak * $v + 2.0 * $u}]
         lappend i1 $u
         lappend j $v
@@ -829,6 +830,29 @@ check fit_loop_known {
     if {$fault eq ""} { set fault [near [dict get $result decay] 0.999 1e-9 "fitted decay"] }
     if {$fault eq ""} { set fault [near [dict get $result residual_v] 0.0 1e-9 "residual"] }
     if {$fault eq "" && abs($expected - 3e6) < 10e3} { set fault "the test loop rings too near fs/4 to show a wrong fit" }
+    set fault
+}
+
+check fit_loop_cubic {
+    # The stream's own E[J^4]/E[J^2] over the J that enter the fit gives the
+    # coupling -scale (1 + cubic E[J^4]/E[J^2]) and with it the poles.
+    set cubic -0.05
+    lassign [loop_states 300 1.02 0.999 $cubic] i1 j dac phases
+    set result [measure::fit_loop $i1 $j $dac $phases 12e6]
+    set fourth 0.0
+    set second 0.0
+    foreach value [lrange $j 0 end-1] {
+        set fourth [expr {$fourth + $value ** 4}]
+        set second [expr {$second + $value ** 2}]
+    }
+    set coupling [expr {-1.02 * (1.0 + $cubic * $fourth / $second)}]
+    set trace [expr {2.0 * 0.999 + 2.0 * $coupling}]
+    set expected [expr {acos($trace / (2.0 * 0.999)) * 12e6 / (2.0 * $pi)}]
+    set fault [near [dict get $result coupling] $coupling 1e-9 "coupling at the stream's level"]
+    if {$fault eq ""} { set fault [near [lindex [dict get $result int1] 6] [expr {-1.02 * $cubic}] 1e-9 "cubic coefficient"] }
+    if {$fault eq ""} { set fault [near [dict get $result f_hz] $expected 1e-3 "fitted resonance"] }
+    if {$fault eq ""} { set fault [near [dict get $result residual_v] 0.0 1e-9 "residual"] }
+    if {$fault eq "" && abs($fourth / $second) < 0.01} { set fault "the test loop's J is too small to show the cubic" }
     set fault
 }
 

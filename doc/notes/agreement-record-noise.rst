@@ -7,9 +7,10 @@ the model's 64 records, a mean of +3.49 dB against the row's 3 dB. The
 nominal record read 2.1 dB less than the model.
 
 What was ruled out
-  The loop's equations fit every record to 0.20 to 0.26 mV rms, so the
-  integrators, the T-structure and the DAC follow linear equations clock by
-  clock. The DAC's levels fitted code by code deviate from a line by under
+  The loop's linear equations fit every record to 0.20 to 0.26 mV rms (0.16
+  to 0.23 mV with the cubic column of the note "Loop fit biased by the
+  resonator's nonlinear charge"), so the integrators, the T-structure and
+  the DAC follow the equations clock by clock. The DAC's levels fitted code by code deviate from a line by under
   0.3 mV, referred to the input. Giving the model the thresholds that each
   record's own decisions show moved the three figures by -0.2, -1.1 and -0.7
   dB. A model given each record's own fitted loop coefficients (the INT1 and
@@ -21,6 +22,12 @@ What was ruled out
   INT1, 9.6 mV a clock against 0.5 mV and 3.4 mV for the other two, but an
   offset of that size shifts J against the thresholds by about 10 mV, which
   the threshold runs above already cover.
+
+  A copy of the model with a cubic of 0.0044 /V^2 on the T-structure's
+  charge, the weight that the loop fit gives a J^3 column, refitted to the
+  same test-mode ring, moved the mean of the 64 model records by -0.12 to
+  +0.16 dB over the four samples, so the charge's nonlinearity does not
+  close the gap either.
 
 Status
   The cause is not found, and model_agreement stays in signoff/pending with

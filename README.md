@@ -51,7 +51,7 @@ because the other blocks are not drawn. Rows marked open are in
 | SNDR of the model, stretch (sndr_model_stretch) | 68 dB | 69.96 dB worst | model | printed |
 | In-band SFDR of the model, stretch (sfdr_model_stretch) | 75 dBc | 76.8 dBc worst | model | printed |
 | In-band quantization noise of four transistor records less the model's (model_agreement) | -3 to 3 dB, mean of four | +3.94 dB (+2.69, +5.09, +1.91, +6.07) | extracted core against model | open |
-| Model's ring against the resonance fitted to each record (model_ring, project row) | -0.05 to 0.05 % | +0.069, +0.020, +0.020, +0.051 % | extracted core against model | open |
+| Model's ring against the resonance fitted to each record (model_ring, project row) | -0.05 to 0.05 % | +0.003, -0.024, -0.025, +0.017 % (the CI records of b5ea442 read again with the loop fit's cubic column, outside CI; +0.069, +0.020, +0.020, +0.051 % with the linear fit in that CI run) | extracted core against model | met |
 | Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
 | Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
 | Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
@@ -260,7 +260,7 @@ fifth fewer Newton iterations and rings 0.0002 % lower (the note "Hold latches
 flipping between strobes" gives the runs). The modulator record at 2 ns took
 2,465 s of transient analysis at tt against 2,679 s at 1 ns on the same
 loaded machine, with 89,134 time points against 102,220, and counted no
-glitch at tt, ss_cold or ff_hot. Its loop fit moved from 0.207 to 0.199 mV rms
+glitch at tt, ss_cold or ff_hot. Its loop fit (linear, as it was then) moved from 0.207 to 0.199 mV rms
 and its fitted resonance by -0.009 % at tt, and the fit read 0.46 and 0.28 mV
 rms at ss_cold and ff_hot (`signoff sim` runs of the modulator bench on
 commit 92e69e7 with the step changed, outside CI). The test-mode bench at
@@ -381,6 +381,15 @@ The bench also fits the loop's equations to the record's own states, I1 mid
 phase 2 and J mid phase 1 of each clock with the codes and the tone, and
 prints loop_residual_mv and loop_ring_mhz. The project row model_ring holds
 the model's ring within 0.05 % of that resonance at each sample.
+
+The fit carries a column J[n-1]^3 in INT1's equation, because the
+T-structure's charge is not linear in J, and reads the resonance at the
+record's own level. Without it the fit moved INT1's pole above 1 and the
+resonance by up to -0.07 %, where the ring itself moved by only +0.020 and
+-0.023 % between 0.2 V and 0.79 V (the note "Loop fit biased by the
+resonator's nonlinear charge" gives the runs). The model still takes the
+charge as linear, which may cost sndr_model 2 to 9 dB (signoff/pending,
+resonator_charge_cubic).
 
 The agreement's bias comes from what the model does not share with the
 record. The loop run that sets the model's ring and DAC units instantiates the
