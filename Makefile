@@ -4,7 +4,7 @@ RTL := rtl/laoring_testmode.sv
 COSIM := build/cosim/laoring_testmode_cosim.so
 VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
 
-.PHONY: all cosim model lint logic-bench test layout extraction picture signoff budget clean
+.PHONY: all cosim model lint logic-bench test layout extraction picture signoff budget clean ring-slow-hot testmode-slow-hot
 
 all: lint cosim model extraction
 
@@ -90,3 +90,13 @@ clean:
 # bench run's run.log, MIM the factor on the DAC's unit errors.
 budget:
 	tclsh scripts/noise_budget.tcl $(PARAMS) build/budget $(QUANTIZER) $(MIM)
+
+# Run the slow and hot records outside CI
+# CI runs the ring there nominal only. These take the f_ring row's 20
+# mismatch samples and the whole circuit's test-mode code at ss, 1.71 V and
+# 125 C, each printing every sample's figure.
+ring-slow-hot: extraction
+	signoff sim signoff/laoring.toml ring --corner ss_cold --at temp=125 --samples 20 -j 8 --out build/slow_hot/ring
+
+testmode-slow-hot: all
+	signoff sim signoff/laoring.toml testmode --corner ss_cold --at temp=125 -j 8 --out build/slow_hot/testmode

@@ -1,6 +1,7 @@
 Resonator start-up from a supply ramp
 
 .include "../cells/resonator.spice"
+.include "../cells/quantizer.spice"
 
 * supply and references ramp together over 1 us
 * The dc value serves the operating point taken before the ramp.
@@ -38,9 +39,10 @@ xsampler vdd 0 inp inn vg1p vg1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 s
 xdac vdd 0 0 0 0 0 vdd vdd vdd vdd 0 0 refp refn vcm vg1p vg1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dac
 xres vdd 0 vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb 0 vbn vbp vbcn vbcp vbref resonator
 
-* quantizer input and its wire
-cqp o2p 0 65f
-cqn o2n 0 65f
+* quantizer on o2 and its wire, outputs left open
+xquantizer vdd 0 o2p o2n refp refn ph1 q8 q7 q6 q5 q4 q3 q2 q1 quantizer
+cwo2p o2p 0 15f $ estimated wire, INT2 to the quantizer
+cwo2n o2n 0 15f $ estimated wire, INT2 to the quantizer
 
 * smoothed probes, 100 ns, for the settling measure only
 ecm1p cm1h 0 o1p 0 0.5
