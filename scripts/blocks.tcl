@@ -44,6 +44,40 @@ proc ::blocks::printed {text name} {
     return $value
 }
 
+# Sum a net's strays in a subcircuit
+# Adds every capacitor on the net whose other node is not in skip.
+proc ::blocks::stray {netlist circuit net skip} {
+    set channel [open $netlist r]
+    set text [string tolower [read $channel]]
+    close $channel
+    set total 0.0
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            .subckt {
+                set inside [expr {[lindex $words 1] eq $circuit}]
+            }
+            .ends {
+                set inside 0
+            }
+            default {
+                if {!$inside || ![string match c* [lindex $words 0]] || [llength $words] != 4} {
+                    continue
+                }
+                lassign [lrange $words 1 3] first second value
+                if {$first eq $net && $second ni $skip || $second eq $net && $first ni $skip} {
+                    if {![string is double -strict $value]} {
+                        fail "the stray [lindex $words 0] of $net has the value '$value'"
+                    }
+                    set total [expr {$total + $value}]
+                }
+            }
+        }
+    }
+    return $total
+}
+
 # Find the MIM units of a subcircuit
 # Returns a dict from each instance name to its two nodes.
 proc ::blocks::mim_units {netlist circuit} {
@@ -443,7 +477,6 @@ proc ::blocks::parameters {header netlist vdd temperature folder} {
     dict set parameters a_in [expr {$c1 / $cf1}]
     dict set parameters b_2 [expr {$c2 / $cf2}]
     dict set parameters c_t [expr {$ct / $cf1}]
-    dict set parameters beta1 [expr {$cf1 / ($cf1 + $c1 + $cd + $ct)}]
     dict set parameters beta2 [expr {$cf2 / ($cf2 + $c2)}]
 
     # Ring the whole circuit
@@ -497,6 +530,17 @@ proc ::blocks::parameters {header netlist vdd temperature folder} {
         dict set parameters dac_$side$k [expr {$value / $unit($side)}]
     }
 
+    # Load INT1 with Cc's bottom plates
+    # In phase 1 each side's Cc bottom plate joins the other side's vg1, so
+    # its strays to every net but its own top plate load INT1. The schematic
+    # has none.
+    set plates 0.0
+    foreach plate {bcp bcn} top {mp mn} summing {vg1n vg1p} {
+        set plates [expr {$plates + [stray $netlist resonator $plate [list $top $summing $plate]]}]
+    }
+    set plate_units [expr {$plates / ($unit(p) + $unit(n))}]
+    dict set parameters beta1 [expr {$cf1 / ($cf1 + $c1 + $cd + $ct + $plate_units)}]
+
     # Read the sampler's third-order error
     set deck [file join $folder sampler.sp]
     set amplitude [dict get $parameters amplitude_v]
@@ -542,7 +586,7 @@ proc ::blocks::parameters {header netlist vdd temperature folder} {
     return [dict create parameters $parameters \
         ring_hz [dict get $ring f_hz] ring_decay [dict get $ring decay] \
         model_ring_hz [dict get $fitted f_hz] model_decay [dict get $fitted decay] \
-        gain_db $gain_db density $density sampler $sampling]
+        gain_db $gain_db density $density sampler $sampling plate_units $plate_units]
 }
 
 # Read a modulator record
