@@ -429,19 +429,19 @@ proc draw_instance {name instance mapping mirror x} {
 
 puts "layout: drawing ota"
 set ota_devices {
-    {draw_mos xsrcp sky130_fd_pr__pfet_01v8 foldp vbp vdd vdd 600 1.5 30}
-    {draw_mos xcaspp sky130_fd_pr__pfet_01v8 outp vbcp foldp vdd 143 0.5 26}
-    {draw_mos xcasnp sky130_fd_pr__nfet_01v8 outp vbcn sinkp vss 65 1 13}
+    {draw_mos xsrcp sky130_fd_pr__pfet_01v8 foldp vbp vdd vdd 792 0.75 44}
+    {draw_mos xcaspp sky130_fd_pr__pfet_01v8 outp vbcp foldp vdd 256 0.5 32}
+    {draw_mos xcasnp sky130_fd_pr__nfet_01v8 outp vbcn sinkp vss 128 1 16}
     {draw_mos xsinkcp sky130_fd_pr__nfet_01v8 sinkp cmc vss vss 42 0.35 10}
-    {draw_mos xsinkbp sky130_fd_pr__nfet_01v8 sinkp vbn vss vss 18 1 3}
-    {draw_mos xinp sky130_fd_pr__nfet_01v8_lvt foldn inp tail vss 80 0.5 10}
-    {draw_mos xtail sky130_fd_pr__nfet_01v8 tail vbn vss vss 204 1 34}
-    {draw_mos xinn sky130_fd_pr__nfet_01v8_lvt foldp inn tail vss 80 0.5 10}
-    {draw_mos xsinkbn sky130_fd_pr__nfet_01v8 sinkn vbn vss vss 18 1 3}
+    {draw_mos xsinkbp sky130_fd_pr__nfet_01v8 sinkp vbn vss vss 36 1 6}
+    {draw_mos xinp sky130_fd_pr__nfet_01v8_lvt foldn inp tail vss 140 0.35 14}
+    {draw_mos xtail sky130_fd_pr__nfet_01v8 tail vbn vss vss 336 1 56}
+    {draw_mos xinn sky130_fd_pr__nfet_01v8_lvt foldp inn tail vss 140 0.35 14}
+    {draw_mos xsinkbn sky130_fd_pr__nfet_01v8 sinkn vbn vss vss 36 1 6}
     {draw_mos xsinkcn sky130_fd_pr__nfet_01v8 sinkn cmc vss vss 42 0.35 10}
-    {draw_mos xcasnn sky130_fd_pr__nfet_01v8 outn vbcn sinkn vss 65 1 13}
-    {draw_mos xcaspn sky130_fd_pr__pfet_01v8 outn vbcp foldn vdd 143 0.5 26}
-    {draw_mos xsrcn sky130_fd_pr__pfet_01v8 foldn vbp vdd vdd 600 1.5 30}
+    {draw_mos xcasnn sky130_fd_pr__nfet_01v8 outn vbcn sinkn vss 128 1 16}
+    {draw_mos xcaspn sky130_fd_pr__pfet_01v8 outn vbcp foldn vdd 256 0.5 32}
+    {draw_mos xsrcn sky130_fd_pr__pfet_01v8 foldn vbp vdd vdd 792 0.75 44}
 }
 # Keep the input ports away from the outputs, bias lines between them
 draw_block ota {inp inn vss vbn vbp vbcn vbcp cmc vdd outp outn} $ota_devices \

@@ -444,6 +444,63 @@ on the same loaded machine.
 | refs | vdd vss refp refn vcm | reference decoupling and the vcm divider |
 | laoring | vdd vss inp inn refp refn clk test_en int_rst kick q8..q1 | top level with the test-mode input buffers |
 
+### OTA headroom and gain
+
+One OTA cell serves both integrators and is sized for INT2 at slow silicon,
+1.71 V and 125 C. The outputs sit at vcm (0.9 V), which the quantizer and the
+switches share, so the room for a 0.35 V swing is taken by the current split
+and the device densities instead of the common mode. The input pair takes 56
+bias units of the tail (0.84 mA at tt), each branch of cascodes 16 units, and
+each source 44 units. At ss, 1.71 V and 125 C the operating point of the gain
+fixture gives the following budget.
+
+| Node or device | Voltage | vdsat |
+|---|---|---|
+| outp at +0.35 V | 1.25 V, 0.46 V below vdd | |
+| PMOS source (18/0.75 a unit) | 0.24 V | 0.17 V |
+| PMOS cascode (16/0.5 a unit) | 0.22 V | 0.15 V |
+| outn at -0.35 V | 0.55 V | |
+| NMOS cascode (8/1 a unit) | 0.31 V | 0.16 V |
+| sinks | 0.24 V | 0.13 V |
+| tail, inputs at 0.9 V | 0.28 V | 0.18 V |
+| folding nodes | 1.46 V | |
+
+The bias cell's triode devices set the sources and sinks to about 0.2 V at
+tt, and its replica of one OTA half carries the same unit ratios at half
+scale, so vbref still matches the controlled sinks' gate.
+
+The gain target comes from the ring. With resistors of 400, 200 and 100 kOhm
+across the outputs of both OTAs in a copy of the extracted core (small-signal
+gain at tt 55.9, 50.8 and 45.3 dB against 70.3 dB), the test-mode ring at tt
+read 2.9963, 2.9814 and 2.9525 MHz against 3.0114 MHz (ring bench, nominal,
+commit 0f8881b), and its decay fell from 0.99908 to 0.99565, 0.99228 and
+0.98573 a clock. The ring therefore moves by -3.85/A and its decay by -2.65/A.
+The target is a small-signal gain (a0_mid_db) of at least 66 dB at every
+corner at -40 C and 125 C, which moves the ring by at most 0.05 % from its
+place at 68.4 dB (tt, -40 C) and leaves the rest of the 0.15 % share of the
+ring budget to the swing and to settling. The gain at the 0.35 V swing (a0_db)
+is lower when hot, 60.1 dB at ss and 1.71 V. Taken alone at -3.85/A it would
+move the ring by 0.20 % from -40 C to 125 C at ss, but the nominal ring there
+fell by 0.15 % in all (3.0233 to 3.0188 MHz), since it spends most of each
+period well inside the full swing.
+
+| Figure (loop-gain bench, extracted core) | tt -40 C | tt 125 C | ss_cold -40 C | ss 1.71 V 125 C | ff_hot -40 C | ff_hot 125 C |
+|---|---|---|---|---|---|---|
+| tau_int2_ns | 3.63 | 3.67 | 3.78 | 4.13 | 3.04 | 3.08 |
+| a0_mid_db | 68.4 | 66.7 | 68.4 | 66.3 | 68.5 | 66.9 |
+| a0_db (0.35 V swing) | 67.3 | 62.9 | 66.8 | 60.1 | 67.5 | 63.2 |
+| pm_int1_dm_deg | 62.7 | 68.1 | 66.2 | 70.2 | 61.8 | 67.1 |
+| pm_int2_dm_deg | 64.9 | 69.5 | 63.3 | 68.9 | 65.8 | 70.0 |
+
+Each column is one `signoff sim signoff/laoring.toml stability --corner C --at temp=T`
+run. The common-mode loops keep 90.6 to 94.0 degrees, and their gain at
+1 kHz is 21.5 to 26.3 dB, lowest at 125 C. With these OTAs the nominal ring
+reads 3.0168 MHz at tt (decay 0.99819 a clock), 3.0233 MHz at ss_cold
+(0.99884), 3.0040 MHz at ff_hot (0.99829) and 3.0188 MHz at ss, 1.71 V and
+125 C (0.99885), so every ring decays. The ring sits higher than before
+because INT2 now settles at the slow corners, and the (Ca, Cb, Cc) counts are
+not yet recentred for it. The power bench reads 6.12 mW at tt.
+
 ## Test mode
 
 | Signal | Direction | Meaning |
