@@ -493,7 +493,7 @@ period well inside the full swing.
 | pm_int2_dm_deg | 64.9 | 69.5 | 63.3 | 68.9 | 65.8 | 70.0 |
 
 Each column is one `signoff sim signoff/laoring.toml stability --corner C --at temp=T`
-run. The common-mode loops keep 90.6 to 94.0 degrees, and their gain at
+run on the files of commit 337a46e, as are the ring and power figures below. The common-mode loops keep 90.6 to 94.0 degrees, and their gain at
 1 kHz is 21.5 to 26.3 dB, lowest at 125 C. With these OTAs the nominal ring
 reads 3.0168 MHz at tt (decay 0.99819 a clock), 3.0233 MHz at ss_cold
 (0.99884), 3.0040 MHz at ff_hot (0.99829) and 3.0188 MHz at ss, 1.71 V and
