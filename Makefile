@@ -4,7 +4,7 @@ RTL := rtl/laoring_testmode.sv
 COSIM := build/cosim/laoring_testmode_cosim.so
 VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(readlink -f $$(command -v ngspice)))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
 
-.PHONY: all cosim model lint logic-bench test layout extraction picture signoff budget clean
+.PHONY: all cosim model lint logic-bench test layout extraction picture signoff budget ring-wiring clean
 
 all: lint cosim model extraction
 
@@ -54,6 +54,29 @@ extraction: build/extracted/resonator_merged.spice
 build/extracted/resonator_merged.spice: build/layout/resonator.gds scripts/merge_fingers.tcl
 	signoff extract signoff/resonator.toml resonator
 	tclsh scripts/merge_fingers.tcl build/extracted/resonator.spice $@
+
+# Run the ring at tt with M's wiring raised and lowered by 20 %
+# The extracted wiring is one value at every corner, so its spread is run
+# by hand. WIRING_OUT takes each run's folder, one for each factor. signoff
+# judges the rows at this one corner too, so a row's miss does not stop it.
+WIRING_OUT := build/ring_wiring
+
+ring-wiring: build/extracted/resonator_merged.spice scripts/node_wiring.tcl
+	mkdir -p $(WIRING_OUT)
+	tclsh scripts/node_wiring.tcl build/extracted/resonator_merged.spice
+	@status=0; pids=""; \
+	for factor in 0.8 1.2; do \
+	    tclsh scripts/node_wiring.tcl build/extracted/resonator_merged.spice $$factor build/extracted/resonator_m$$factor.spice || exit 1; \
+	    signoff sim signoff/laoring.toml ring --corner tt --at temp=27 --samples 0 -D resonator_netlist=build/extracted/resonator_m$$factor.spice \
+	        --out $(WIRING_OUT)/m$$factor > $(WIRING_OUT)/m$$factor.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done; \
+	for factor in 0.8 1.2; do \
+	    echo "M's wiring times $$factor:"; \
+	    grep '^ring ' $(WIRING_OUT)/m$$factor.log || status=1; \
+	done; \
+	exit $$status
 
 # Draw the core's picture for the datasheet
 picture: doc/resonator_layout.png

@@ -197,6 +197,8 @@ xcbp_8 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_9 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_10 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Cc, 37 units
+* Its bottom plate has 258 to 263 fF to vss in the extraction and joins vg1 in
+* phase 1, so INT1's feedback factor is 0.306 with it and 0.328 without.
 xccp_1 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_2 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_3 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -261,7 +261,7 @@ proc draw_row {devices x} {
 proc bundle_height {order} {
     set height 0.0
     foreach net $order {
-        set height [expr {$height + ($net in {vdd vss gap} ? 1.5 : 0.5) + 0.5}]
+        set height [expr {$height + ($net in {vdd vss} ? 1.5 : 0.5) + 0.5}]
     }
     return $height
 }
@@ -272,9 +272,9 @@ proc draw_bundle {order below above bottom} {
     set tracks {}
     set y $bottom
     foreach net $order {
-        set size [expr {$net in {vdd vss gap} ? 1.5 : 0.5}]
+        set size [expr {$net in {vdd vss} ? 1.5 : 0.5}]
         set y [expr {$y + $size / 2.0}]
-        if {$net ne "gap"} {lappend tracks [list $net $y $size]}
+        lappend tracks [list $net $y $size]
         set y [expr {$y + $size / 2.0 + 0.5}]
     }
     set top $y
@@ -477,6 +477,14 @@ foreach {set side charge share output} {a p 1 2 outp a n 1 2 outn b p 2 1 outp b
 draw_block cmfb {vdd vss outp outn cmc vcm vbref ph1 ph1b ph2 ph2b} $cmfb_devices \
     {vss topap botap topan botan topbp botbp topbn botbn outp outn vcm vbref cmc vdd ph1 ph1b ph2 ph2b vss}
 
+puts "layout: drawing the M reset"
+set reset_devices {
+    {draw_mos xsmn sky130_fd_pr__nfet_01v8_lvt m ph2e vcm vss 24 0.35 2}
+    {draw_mos xsmp sky130_fd_pr__pfet_01v8_lvt m ph2eb vcm vdd 24 0.35 2}
+}
+# Keep m last, so that its port faces the array and its bar is short
+draw_block mreset {vss vdd ph2e ph2eb vcm m} $reset_devices {vss ph2e ph2eb vdd vcm vss m vss}
+
 puts "layout: drawing the core's devices"
 cellname create resonator
 load resonator
@@ -524,8 +532,6 @@ set core_devices [list \
     {draw_mos xscgpp sky130_fd_pr__pfet_01v8_lvt vg1n ph1eb bcp vdd 20 0.35 2} \
     {draw_mos xscbpn sky130_fd_pr__nfet_01v8_lvt bcp ph2e vcm vss 20 0.35 2} \
     {draw_mos xscbpp sky130_fd_pr__pfet_01v8_lvt bcp ph2eb vcm vdd 20 0.35 2} \
-    {draw_mos xsmpn sky130_fd_pr__nfet_01v8_lvt mp ph2e vcm vss 24 0.35 2} \
-    {draw_mos xsmpp sky130_fd_pr__pfet_01v8_lvt mp ph2eb vcm vdd 24 0.35 2} \
     {draw_mos xsabpn sky130_fd_pr__nfet_01v8_lvt bap ph1 vcm vss 40 0.35 2} \
     {draw_mos xsabpp sky130_fd_pr__pfet_01v8_lvt bap ph1b vcm vdd 40 0.35 2} \
     {draw_mos xsaopn sky130_fd_pr__nfet_01v8_lvt bap ph2 o2p vss 40 0.35 2} \
@@ -534,8 +540,6 @@ set core_devices [list \
     {draw_mos xscgnp sky130_fd_pr__pfet_01v8_lvt vg1p ph1eb bcn vdd 20 0.35 2} \
     {draw_mos xscbnn sky130_fd_pr__nfet_01v8_lvt bcn ph2e vcm vss 20 0.35 2} \
     {draw_mos xscbnp sky130_fd_pr__pfet_01v8_lvt bcn ph2eb vcm vdd 20 0.35 2} \
-    {draw_mos xsmnn sky130_fd_pr__nfet_01v8_lvt mn ph2e vcm vss 24 0.35 2} \
-    {draw_mos xsmnp sky130_fd_pr__pfet_01v8_lvt mn ph2eb vcm vdd 24 0.35 2} \
     {draw_mos xsabnn sky130_fd_pr__nfet_01v8_lvt ban ph1 vcm vss 40 0.35 2} \
     {draw_mos xsabnp sky130_fd_pr__pfet_01v8_lvt ban ph1b vcm vdd 40 0.35 2} \
     {draw_mos xsaonn sky130_fd_pr__nfet_01v8_lvt ban ph2 o2n vss 40 0.35 2} \
@@ -706,8 +710,6 @@ set ring_column [expr {$columns + 1}]
 set ring_row [expr {$rows + 1}]
 
 # Order the core's tracks with vss between signals
-# The gaps keep the mp and mn tracks off their shields, which at minimum
-# spacing added about 16 fF to M.
 set order {
     vss vdd int_rst int_rstb ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd
     vbn vbp vbcn vbcp vbref cmc1 cmc2 vss
@@ -717,19 +719,20 @@ set order {
     vg1p vss vg1n vss
     t2p vss t2n vss
     vg2p vss vg2n vss
-    gap mp gap vss gap mn gap vss
 }
 
-# Centre the array over the M reset switches, clear of the bundle
+# Centre the array over the T-structure's switches, clear of the bundle
 set bundle_bottom [expr {$row_height + 3.0}]
 set bundle_top [expr {$bundle_bottom + [bundle_height $order]}]
-set reset_x {}
+set switch_x {}
 foreach exit $row_exits {
-    if {[lindex $exit 0] in {mp mn}} {lappend reset_x [lindex $exit 1]}
+    if {[lindex $exit 0] in {bap ban bcp bcn}} {lappend switch_x [lindex $exit 1]}
 }
-set array_x [expr {([tcl::mathfunc::min {*}$reset_x] + [tcl::mathfunc::max {*}$reset_x]) / 2.0}]
+set array_x [expr {([tcl::mathfunc::min {*}$switch_x] + [tcl::mathfunc::max {*}$switch_x]) / 2.0}]
 set array_y [expr {$bundle_top + 7.0 + ($ring_row - 0.5) * $pitch_y - $m3_y0}]
 set array_bottom [expr {$array_y - ($ring_row - 0.5) * $pitch_y + $m3_y0}]
+set array_top [expr {$array_y + ($ring_row - 0.5) * $pitch_y + $m3_y1}]
+set array_edge [expr {($ring_column - 0.5) * $pitch_x + $m3_x1}]
 
 proc column_x {c} {
     global pitch_x array_x
@@ -799,13 +802,13 @@ dict for {key value} $dummies {
 # Run the straps down the columns and out below the ring
 # Top plates go down on metal5 and step to metal2 below the array. The
 # whole top plate is MIM contact, which takes no via4, so each plate gets
-# a short metal4 tab into the row gap above it.
+# a short metal4 tab into the row gap above it. M stays in the array.
 set via_lift [expr {$top_y1 + 0.1 + 0.59}]
 set exit_y [expr {$array_bottom - 4.0}]
 set array_exits {}
 foreach key [lsort [dict keys $straps]] {
     lassign $key c plate net
-    if {$plate ne "top"} continue
+    if {$plate ne "top" || $net in {mp mn}} continue
     set rows_of [dict get $straps $key]
     set highest [tcl::mathfunc::max {*}$rows_of]
     set slot [expr {$highest > 0 ? 0 : 1}]
@@ -823,6 +826,61 @@ foreach key [lsort [dict keys $straps]] {
     stack $x $exit_y 2 4
     square via2 $x $exit_y 0.32
     lappend array_exits [list $net $x $exit_y metal2]
+}
+
+# Join M's columns on bars above the ring
+# M's straps run up over its own plates only. The mn straps step down to
+# metal4 under the mp bar and up again to their own bar above it.
+set bar_y [dict create mp [expr {$array_top + 5.5}] mn [expr {$array_top + 16.0}]]
+set turn_y [expr {$array_top + 1.5}]
+set bar_x [dict create]
+foreach key [lsort [dict keys $straps]] {
+    lassign $key c plate net
+    if {$plate ne "top" || $net ni {mp mn}} continue
+    set rows_of [dict get $straps $key]
+    set x [local_x $c [lindex $strap_top 0]]
+    set low [expr {[row_y [tcl::mathfunc::min {*}$rows_of]] + $via_lift - 0.8}]
+    set high [expr {$net eq "mp" ? [dict get $bar_y mp] : $turn_y}]
+    rect metal5 [expr {$x - 0.8}] $low [expr {$x + 0.8}] [expr {$high + 0.8}]
+    foreach r $rows_of {
+        set y [expr {[row_y $r] + $via_lift}]
+        rect metal4 [expr {$x - 0.6}] [expr {[row_y $r] + $top_y1 - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+        square via4 $x $y 1.18
+    }
+    if {$net eq "mn"} {
+        set y [dict get $bar_y mn]
+        square metal4 $x $turn_y 1.4
+        square via4 $x $turn_y 1.18
+        rect metal4 [expr {$x - 0.22}] $turn_y [expr {$x + 0.22}] $y
+        square metal4 $x $y 1.4
+        square via4 $x $y 1.18
+    }
+    dict lappend bar_x $net $x
+}
+
+# Put each side's M reset beside the array's top corner, under its bar
+set reset_width [lindex [dict get $blocks mreset] 1]
+foreach {instance net mirror x} [list \
+    xmresetp mp 0 [expr {$array_x - $array_edge - 2.0 - $reset_width}] \
+    xmresetn mn 1 [expr {$array_x + $array_edge + 2.0}]] {
+    set mapping [dict create vss vss vdd vdd ph2e ph2e ph2eb ph2eb vcm vcm m $net]
+    foreach exit [draw_flipped mreset $instance $mapping $mirror $x $array_top] {
+        lassign $exit port px py
+        if {$port ne $net} {
+            lappend array_exits $exit
+            continue
+        }
+        set y [dict get $bar_y $net]
+        rect metal4 [expr {$px - 0.22}] $py [expr {$px + 0.22}] $y
+        square metal4 $px $y 1.4
+        square via4 $px $y 1.18
+        dict lappend bar_x $net $px
+    }
+}
+dict for {net xs} $bar_x {
+    set y [dict get $bar_y $net]
+    rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
 }
 
 # Lay each column's channel, a shield first and after every net
@@ -869,7 +927,7 @@ lappend array_exits [list vss $corner_x $exit_y metal2]
 
 # Put each integrator's amplifier beside the array, ports towards it
 puts "layout: placing the amplifiers"
-set array_half [expr {($ring_column - 0.5) * $pitch_x + $m3_x1 + 10.0}]
+set array_half [expr {$array_edge + 20.0}]
 set ota_width [lindex [dict get $blocks ota] 1]
 set ota_y [expr {$bundle_top + 3.0}]
 lappend array_exits {*}[draw_flipped ota xota1 [ota_map vg1n vg1p o1p o1n cmc1] 0 \
@@ -906,12 +964,18 @@ puts "layout: $shields riser shields"
 
 # Label ports and probed nets on their tracks
 set ports {vdd vss vg1p vg1n o1p o1n o2p o2n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb int_rst vbn vbp vbcn vbcp vbref}
-set probes {vg2p vg2n mp mn cmc1 cmc2}
+set probes {vg2p vg2n cmc1 cmc2}
 foreach net [concat $ports $probes] {
     set y [lindex [dict get $placed $net] 0]
     set x [expr {[lindex [dict get $span $net] 0] + 0.2}]
     box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
     label $net c metal3
+}
+dict for {net xs} $bar_x {
+    set y [dict get $bar_y $net]
+    set x [tcl::mathfunc::min {*}$xs]
+    box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
+    label $net c metal5
 }
 
 puts "layout: writing the layout"

@@ -4,10 +4,10 @@ if {[llength $argv] != 2} {
     puts stderr "usage: tclsh merge_fingers.tcl EXTRACTED MERGED"
     exit 2
 }
-lassign $argv source target
+lassign $argv extracted merged
 
 # Read the netlist, joining continuation lines
-set channel [open $source r]
+set channel [open $extracted r]
 set lines {}
 foreach line [split [read $channel] "\n"] {
     if {[string match "+*" $line] && [llength $lines] > 0} {
@@ -77,8 +77,8 @@ foreach line $lines {
 }
 
 # Write the netlist back
-set channel [open $target w]
-puts $channel "* [file tail $source] with parallel fingers merged by merge_fingers.tcl"
+set channel [open $merged w]
+puts $channel "* [file tail $extracted] with parallel fingers merged by merge_fingers.tcl"
 foreach entry $kept {
     lassign $entry kind value
     if {$kind eq "line"} {
