@@ -28,5 +28,5 @@ Fix
 
 Runs
   ``make extraction`` and ``tclsh scripts/node_wiring.tcl
-  build/extracted/resonator_merged.spice`` on the draw before and after the
-  change.
+  build/extracted/resonator_merged.spice`` on the draw of 0f8881b and of
+  866264f, and on a trial of 866264f with the bars 3.5 um apart.

@@ -410,17 +410,63 @@ generators: both OTAs and CMFBs as subcells placed twice, the integrator,
 T-structure and reset switches, and one common-centroid array of
 cap_mim_m3_1 units for Cf1, C2, Cf2, Ca, Cb and Cc of both sides, ringed by
 dummy units. The counts (Ca, Cb, Cc) are set at the top of the script and
-must equal the schematic's. The middle node M runs on top plates only, each
-bottom-plate net has its own channel with vss between nets, and the two
-amplifiers sit beside the array.
+must equal the schematic's. The middle node M (mp and mn) stays in the array.
+Its column straps run on metal5 over M's own top plates and join on one bar a
+side above the dummy ring, and each side's reset switch is a small block beside
+the array's top corner, under its bar. Each bottom-plate net has its own
+channel with vss between nets, and the two amplifiers sit beside the array.
 
 ![Drawn resonator core](doc/resonator_layout.png)
 
 `signoff/resonator.toml` judges the drawn core alone: DRC, LVS, extraction
 (capacitance only) and the row pm_int2_dm_core on the loop-gain bench, with a
 planted layout fault that LVS must catch. Its run passed with an area of
-268,680 um2 (`signoff run signoff/resonator.toml` on commit 3e00fd3, outside
-CI). In `signoff/laoring.toml` the core has its layout, so every bench
+286,996 um2 and a margin of 73.45 deg (`signoff run signoff/resonator.toml -j 3`
+on commit 866264f, outside CI).
+
+### Wiring on M
+
+`tclsh scripts/node_wiring.tcl build/extracted/resonator_merged.spice` gives
+M's capacitance by net from the extraction, less each unit's own share (3.65 fF
+to its bottom plate and 0.59 fF to the substrate, as Magic extracts one unit
+alone). On the extraction of commit 866264f:
+
+| Net | mp | mn |
+|---|---|---|
+| vss | 61.7 fF | 70.3 fF |
+| vcm | 11.6 fF | 11.6 fF |
+| Ca's bottom plate, own side | 10.7 fF | 10.7 fF |
+| Cc's bottom plate, own side | 9.8 fF | 9.8 fF |
+| the other M | 1.7 fF | 1.7 fF |
+| every other net | 12.6 fF | 13.4 fF |
+| total | 108.1 fF | 117.5 fF |
+
+The same measure gives the earlier draw, where M ran in the routing bundle,
+80.4 fF to vss and 16.7 fF to vcm on mp (131.2 and 53.2 fF as extracted). M's
+wiring is still 1.4 to 1.5 Cb units, far above the plan's 19 fF. Each bar adds
+about 17 fF over its 250 um, and each strap about 2 fF where it crosses the
+dummy ring. Most of the rest is the units' fringe to the vss shields of the
+bottom-plate channels beside every column, which the bundle did not cause.
+
+The extraction is one set of capacitances at every corner, so `make
+ring-wiring WIRING_OUT=DIR` writes two copies of the merged netlist with M's
+wiring (the figures above) scaled by 0.8 and 1.2 and runs the ring bench on each
+at tt, 27 C, nominal, through the [vars] entry resonator_netlist of
+`signoff/laoring.toml`. It runs outside CI.
+
+| M's wiring | f_ring | Against nominal | code_glitches |
+|---|---|---|---|
+| 0.8 times | 3.0248 MHz | +0.156 % | 0 |
+| as extracted | 3.0201 MHz | | 0 |
+| 1.2 times | 3.0155 MHz | -0.152 % | 0 |
+
+These are the ring bench at tt, 27 C, nominal, on commit 866264f (`signoff sim
+signoff/laoring.toml ring --corner tt --at temp=27 --samples 0`, and `make
+ring-wiring`). Note that `--samples 0` alone leaves only the slow-hot row,
+which then runs at 125 C: the same nominal ring read 3.0153 MHz there, and
+3.0200 and 3.0106 MHz with the wiring at 0.8 and 1.2 times. The unit counts
+were not recentred for this draw, so the nominal ring at tt sits above
+3.015 MHz, outside the window of f_ring. In `signoff/laoring.toml` the core has its layout, so every bench
 simulates the extracted core. Magic writes every finger of a transistor as its
 own device, 590 in all, and `scripts/merge_fingers.tcl` writes them back as the
 schematic's 140 devices with nf fingers. With the counts (37, 8, 37) the ring
