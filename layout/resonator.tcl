@@ -829,24 +829,29 @@ foreach key [lsort [dict keys $straps]] {
 }
 
 # Join M's columns on bars above the ring
-# M's straps run up over its own plates only. The mn straps step down to
-# metal4 under the mp bar and up again to their own bar above it.
+# Each column's M plates are linked on metal4 in the row gaps, across any
+# empty slot, because a metal5 strap down the column added about 0.55 fF a
+# row to vss. Only the top plate rises on metal5, over the ring to the bar.
+# The mn straps step down to metal4 under the mp bar and up again to their
+# own bar above it.
 set bar_y [dict create mp [expr {$array_top + 5.5}] mn [expr {$array_top + 16.0}]]
 set turn_y [expr {$array_top + 1.5}]
 set bar_x [dict create]
 foreach key [lsort [dict keys $straps]] {
     lassign $key c plate net
     if {$plate ne "top" || $net ni {mp mn}} continue
-    set rows_of [dict get $straps $key]
+    set rows_of [lsort -integer [dict get $straps $key]]
     set x [local_x $c [lindex $strap_top 0]]
-    set low [expr {[row_y [tcl::mathfunc::min {*}$rows_of]] + $via_lift - 0.8}]
-    set high [expr {$net eq "mp" ? [dict get $bar_y mp] : $turn_y}]
-    rect metal5 [expr {$x - 0.8}] $low [expr {$x + 0.8}] [expr {$high + 0.8}]
-    foreach r $rows_of {
-        set y [expr {[row_y $r] + $via_lift}]
-        rect metal4 [expr {$x - 0.6}] [expr {[row_y $r] + $top_y1 - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-        square via4 $x $y 1.18
+    foreach r [lrange $rows_of 0 end-1] next [lrange $rows_of 1 end] {
+        rect metal4 [expr {$x - 0.6}] [expr {[row_y $r] + $top_y1 - 0.1}] \
+            [expr {$x + 0.6}] [expr {[row_y $next] + $top_y0 + 0.1}]
     }
+    set highest [lindex $rows_of end]
+    set y [expr {[row_y $highest] + $via_lift}]
+    set high [expr {$net eq "mp" ? [dict get $bar_y mp] : $turn_y}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$high + 0.8}]
+    rect metal4 [expr {$x - 0.6}] [expr {[row_y $highest] + $top_y1 - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    square via4 $x $y 1.18
     if {$net eq "mn"} {
         set y [dict get $bar_y mn]
         square metal4 $x $turn_y 1.4
