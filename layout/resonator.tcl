@@ -483,7 +483,8 @@ set reset_devices {
     {draw_mos xsmp sky130_fd_pr__pfet_01v8_lvt m ph2eb vcm vdd 24 0.35 2}
 }
 # Keep m last, so that its port faces the array and its bar is short
-draw_block mreset {vss vdd ph2e ph2eb vcm m} $reset_devices {vss ph2e ph2eb vdd vcm vss m vss}
+# A vss track outside m added about 1 fF to M and shields nothing there.
+draw_block mreset {vss vdd ph2e ph2eb vcm m} $reset_devices {vss ph2e ph2eb vdd vcm vss m}
 
 puts "layout: drawing the core's devices"
 cellname create resonator
