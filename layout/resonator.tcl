@@ -831,7 +831,7 @@ foreach key [lsort [dict keys $straps]] {
 
 # Join M's columns on bars above the ring
 # Each column's M plates are linked on metal4 in the row gaps, across any
-# empty slot, because a metal5 strap down the column added about 0.55 fF a
+# empty slot, because a metal5 strap down the column added about 0.4 fF a
 # row to vss. Only the top plate rises on metal5, over the ring to the bar.
 # The mn straps step down to metal4 under the mp bar and up again to their
 # own bar above it.

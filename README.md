@@ -411,42 +411,48 @@ T-structure and reset switches, and one common-centroid array of
 cap_mim_m3_1 units for Cf1, C2, Cf2, Ca, Cb and Cc of both sides, ringed by
 dummy units. The counts (Ca, Cb, Cc) are set at the top of the script and
 must equal the schematic's. The middle node M (mp and mn) stays in the array.
-Its column straps run on metal5 over M's own top plates and join on one bar a
-side above the dummy ring, and each side's reset switch is a small block beside
-the array's top corner, under its bar. Each bottom-plate net has its own
-channel with vss between nets, and the two amplifiers sit beside the array.
+M's plates are linked on metal4 down each column, and only the top plate of a
+column rises on metal5 over the dummy ring to one bar a side. Each side's reset
+switch is a small block beside the array's top corner, under its bar. Each
+bottom-plate net has its own channel with vss between nets, and the two
+amplifiers sit beside the array.
 
 ![Drawn resonator core](doc/resonator_layout.png)
 
 `signoff/resonator.toml` judges the drawn core alone: DRC, LVS, extraction
 (capacitance only) and the row pm_int2_dm_core on the loop-gain bench, with a
 planted layout fault that LVS must catch. Its run passed with an area of
-286,996 um2 and a margin of 73.45 deg (`signoff run signoff/resonator.toml -j 3`
-on commit 866264f, outside CI).
+285,018 um2 and a margin of 73.45 deg (`signoff run signoff/resonator.toml -j 2`
+on commit 3621b12, outside CI).
 
 ### Wiring on M
 
 `tclsh scripts/node_wiring.tcl build/extracted/resonator_merged.spice` gives
 M's capacitance by net from the extraction, less each unit's own share (3.65 fF
 to its bottom plate and 0.59 fF to the substrate, as Magic extracts one unit
-alone). On the extraction of commit 866264f:
+alone). On the extraction of commit 3621b12:
 
 | Net | mp | mn |
 |---|---|---|
-| vss | 61.7 fF | 70.3 fF |
-| vcm | 11.6 fF | 11.6 fF |
-| Ca's bottom plate, own side | 10.7 fF | 10.7 fF |
-| Cc's bottom plate, own side | 9.8 fF | 9.8 fF |
+| vss | 24.2 fF | 34.2 fF |
+| vcm | 10.6 fF | 10.6 fF |
+| Ca's bottom plate, own side | 8.3 fF | 8.3 fF |
+| Cc's bottom plate, own side | 7.7 fF | 7.7 fF |
 | the other M | 1.7 fF | 1.7 fF |
-| every other net | 12.6 fF | 13.4 fF |
-| total | 108.1 fF | 117.5 fF |
+| every other net | 12.0 fF | 11.9 fF |
+| total | 64.5 fF | 74.4 fF |
 
-The same measure gives the earlier draw, where M ran in the routing bundle,
-80.4 fF to vss and 16.7 fF to vcm on mp (131.2 and 53.2 fF as extracted). M's
-wiring is still 1.4 to 1.5 Cb units, far above the plan's 19 fF. Each bar adds
-about 17 fF over its 250 um, and each strap about 2 fF where it crosses the
-dummy ring. Most of the rest is the units' fringe to the vss shields of the
-bottom-plate channels beside every column, which the bundle did not cause.
+The draw of commit 866264f, with metal5 straps down every M column, gave 108.1
+and 117.5 fF (61.7 and 70.3 fF to vss), and the earlier draw, where M ran in the
+routing bundle, gave 80.4 fF to vss and 16.7 fF to vcm on mp alone. M's wiring
+is now 0.85 to 1.0 Cb units, still above the plan's 19 fF. A large part of what
+is left to vss lies above the array, in the straps' crossing of the dummy row
+and the bars. mn carries about 10 fF more than mp because its straps rise past
+the mp bar to its own bar, 10.5 um higher. Note that a unit inside a column
+extracts at about 0.26 fF to the substrate, less than the 0.59 fF taken out, so
+these figures compare draws with one another and not with the plan. The trials
+behind these figures are described in the design note on wiring on the
+T-structure's middle node.
 
 The extraction is one set of capacitances at every corner, so `make
 ring-wiring WIRING_OUT=DIR` writes two copies of the merged netlist with M's
@@ -456,17 +462,18 @@ at tt, 27 C, nominal, through the [vars] entry resonator_netlist of
 
 | M's wiring | f_ring | Against nominal | code_glitches |
 |---|---|---|---|
-| 0.8 times | 3.0248 MHz | +0.156 % | 0 |
-| as extracted | 3.0201 MHz | | 0 |
-| 1.2 times | 3.0155 MHz | -0.152 % | 0 |
+| 0.8 times | 3.0327 MHz | +0.092 % | 0 |
+| as extracted | 3.0299 MHz | | 0 |
+| 1.2 times | 3.0272 MHz | -0.089 % | 0 |
 
-These are the ring bench at tt, 27 C, nominal, on commit 866264f (`signoff sim
-signoff/laoring.toml ring --corner tt --at temp=27 --samples 0`, and `make
-ring-wiring`). Note that `--samples 0` alone leaves only the slow-hot row,
-which then runs at 125 C: the same nominal ring read 3.0153 MHz there, and
-3.0200 and 3.0106 MHz with the wiring at 0.8 and 1.2 times. The unit counts
-were not recentred for this draw, so the nominal ring at tt sits above
-3.015 MHz, outside the window of f_ring. In `signoff/laoring.toml` the core has its layout, so every bench
+These are the ring bench at tt, 27 C, nominal, on the extraction of commit
+3621b12 (`signoff sim signoff/laoring.toml ring --corner tt --at temp=27
+--samples 0`, and `make ring-wiring`). Note that `--samples 0` alone leaves
+only the slow-hot row, which then runs at 125 C. On commit 866264f, with M's
+wiring at 108 and 118 fF, the same rows read 3.0201 MHz, and +0.156 % and
+-0.152 % with the wiring at 0.8 and 1.2 times. The unit counts were not
+recentred for either draw, so the nominal ring at tt sits above 3.015 MHz,
+outside the window of f_ring. In `signoff/laoring.toml` the core has its layout, so every bench
 simulates the extracted core. Magic writes every finger of a transistor as its
 own device, 590 in all, and `scripts/merge_fingers.tcl` writes them back as the
 schematic's 140 devices with nf fingers. With the counts (37, 8, 37) the ring
