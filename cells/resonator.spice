@@ -142,6 +142,10 @@ xrz2n o2n z2n vss sky130_fd_pr__res_high_po w=1.41 l=1 $ about 500 Ohm, zero nea
 
 * T-structure from o2p into vg1n
 * Ca, 39 units
+* The extracted ring is centred by the triple (Ca, Cb, Cc). Nominal rings of
+* the extracted core at tt, ss_cold and ff_hot: (38, 9, 37) 3.0064, 2.9956
+* and 2.9964 MHz; (37, 8, 37) 3.0009, 2.9914 and 2.9905 MHz; (36, 7, 37)
+* 2.9951 MHz at tt. The chosen triple sits mid-window over the corners.
 xcap_1 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_2 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_3 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -181,10 +185,6 @@ xcap_36 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_37 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_38 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_39 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* The extracted ring is centred by the triple (Ca, Cb, Cc). Nominal rings of
-* the extracted core at tt, ss_cold and ff_hot: (38, 9, 37) 3.0064, 2.9956
-* and 2.9964 MHz; (37, 8, 37) 3.0009, 2.9914 and 2.9905 MHz; (36, 7, 37)
-* 2.9951 MHz at tt. The chosen triple sits mid-window over the corners.
 * Cb, 10 units, about 0.75 % of ring a unit
 xcbp_1 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_2 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -196,7 +196,7 @@ xcbp_7 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_8 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_9 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_10 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cc, 37 units
+* Cc, 36 units
 * Its bottom plate has 258 to 263 fF to vss in the extraction and joins vg1 in
 * phase 1, so INT1's feedback factor is 0.306 with it and 0.328 without.
 xccp_1 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -235,7 +235,6 @@ xccp_33 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_34 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_35 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_36 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xccp_37 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xsaopn bap ph2 o2p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.9 ns into Ca at ss_cold
 xsaopp bap ph2b o2p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.9 ns into Ca at ss_cold
 xsabpn bap ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.9 ns into Ca at ss_cold
@@ -299,7 +298,7 @@ xcbn_7 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_8 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_9 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_10 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cc, 37 units
+* Cc, 36 units
 xccn_1 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn_2 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn_3 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -336,7 +335,6 @@ xccn_33 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn_34 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn_35 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn_36 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xccn_37 mn bcn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xsaonn ban ph2 o2n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.9 ns into Ca at ss_cold
 xsaonp ban ph2b o2n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.9 ns into Ca at ss_cold
 xsabnn ban ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.9 ns into Ca at ss_cold

@@ -3,7 +3,7 @@
 # T-structure unit counts, per side
 set count_a 39
 set count_b 10
-set count_c 37
+set count_c 36
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
