@@ -143,9 +143,10 @@ xrz2n o2n z2n vss sky130_fd_pr__res_high_po w=1.41 l=1 $ about 500 Ohm, zero nea
 * T-structure from o2p into vg1n
 * Ca, 39 units
 * The extracted ring is centred by the triple (Ca, Cb, Cc). Nominal rings of
-* the extracted core at tt, ss_cold and ff_hot: (38, 9, 37) 3.0064, 2.9956
-* and 2.9964 MHz; (37, 8, 37) 3.0009, 2.9914 and 2.9905 MHz; (36, 7, 37)
-* 2.9951 MHz at tt. The chosen triple sits mid-window over the corners.
+* the extracted core at tt, ss_cold, ff_hot and ss at 125 C: (39, 10, 36)
+* 3.0044, 3.0089, 2.9942 and 3.0043 MHz; (39, 9, 35) 2.9955 and 3.0000 MHz at
+* tt and ss_cold. The chosen triple puts ff_hot and ss_cold equally far inside
+* the window.
 xcap_1 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_2 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_3 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -185,7 +186,7 @@ xcap_36 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_37 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_38 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcap_39 mp bap sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cb, 10 units, about 0.75 % of ring a unit
+* Cb, 10 units
 xcbp_1 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_2 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_3 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -197,8 +198,9 @@ xcbp_8 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_9 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbp_10 mp vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Cc, 36 units
-* Its bottom plate has 258 to 263 fF to vss in the extraction and joins vg1 in
-* phase 1, so INT1's feedback factor is 0.306 with it and 0.328 without.
+* Its bottom plate carries about 306 fF of strays in the extraction, most of
+* it to vss, and joins vg1 in phase 1, so INT1's feedback factor is 0.304
+* with it and 0.330 without.
 xccp_1 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_2 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccp_3 mp bcp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -287,7 +289,7 @@ xcan_36 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_37 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_38 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcan_39 mn ban sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Cb, 10 units, about 0.75 % of ring a unit
+* Cb, 10 units
 xcbn_1 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_2 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcbn_3 mn vcm sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -388,7 +388,15 @@ in the last column, listed with their results in the README's table of results.
      - M on the array's top plates with its reset switch beside the array,
        recentred, and a recorded ring run with M's wiring raised and lowered
        by 20 %.
-     - Open. The core is not redrawn yet.
+     - M stays in the array, its plates linked on metal4 down each column,
+       with one metal5 bar a side and each reset switch beside the array.
+       Its wiring outside the units is 65.2 and 75.1 fF (mp, mn) on the
+       extraction of 83348d1, against 108 and 118 fF with M in the bundle
+       on the same measure, so it is still about one Cb unit and the note
+       "Wiring on the T-structure's middle node" gives where it lies. The
+       ring was recentred to (39, 10, 36), and `make ring-wiring` records
+       the ring with M's wiring at 0.8 and 1.2 times (README, "Drawn
+       core").
    * - CR19
      - At ss, 1.71 V and 125 C three of the f_ring row's 20 samples ring
        below 2.985 MHz and every sample's ring grows, because INT2 settles
@@ -396,9 +404,12 @@ in the last column, listed with their results in the README's table of results.
      - high
      - Resize the OTA for 4.5 ns and the gain that the ring's measured
        sensitivity asks for, and hold the decay below 1 in a project row.
-     - Open, with int2_settling and ota_gain in signoff/pending. The model
-       bench's loop run (the whole circuit in test mode) also rings with a
-       growing envelope at ss_cold and -40 C, 1.0019 a clock, nominal.
+     - The OTA was resized (README, "OTA headroom and gain"), and INT2's
+       time constant is 3.0 to 4.1 ns at every corner and at ss, 1.71 V and
+       125 C. The project rows ring_decay and ring_decay_slow_hot hold the
+       ring's decay below 1, and `make ring-slow-hot` records the 20
+       samples there. The note "Ring spread and growth at slow silicon and
+       125 C" finds that the OTA, not the capacitors, set the spread.
    * - CR20
      - CI had no room for the model and the agreement, and the agreement
        as one command run would have taken about 2.7 hours.
@@ -430,7 +441,12 @@ in the last column, listed with their results in the README's table of results.
        are typed in, and merge_fingers.tcl overwrites its input variable.
      - low
      - Mend each.
-     - Open.
+     - The start-up bench loads o2 with the quantizer cell and its wire.
+       The model counts the strays of Cc's bottom plates in INT1's feedback
+       factor, read from the extraction, and the resonator cell gives its
+       cost. merge_fingers.tcl names its source file. The quantizer bench's
+       common modes come from the modulator records of the recentred
+       core.
    * - CR24
      - With the model and the agreement the replayed CI run takes about 117
        minutes.
@@ -469,7 +485,9 @@ in the last column, listed with their results in the README's table of results.
      - high
      - A headroom budget first, then tau at most 4.5 ns and the gain that
        the ring's sensitivity asks for.
-     - Open, with CR19.
+     - The OTA cell and the README carry the headroom budget at ss, 1.71 V
+       and 125 C and the gain target of 66 dB small-signal, taken from the
+       ring's measured -3.85/A.
    * - CR28
      - The same seed gives other draws in another deck, so a block run's
        mismatch is not the record's.

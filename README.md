@@ -422,25 +422,27 @@ amplifiers sit beside the array.
 `signoff/resonator.toml` judges the drawn core alone: DRC, LVS, extraction
 (capacitance only) and the row pm_int2_dm_core on the loop-gain bench, with a
 planted layout fault that LVS must catch. Its run passed with an area of
-285,018 um2 and a margin of 73.45 deg (`signoff run signoff/resonator.toml -j 2`
-on commit 3621b12, outside CI).
+307,838 um2 and a worst margin of 63.63 deg (`signoff run signoff/resonator.toml`
+on commit 83348d1, with the resized OTA and the counts (39, 10, 36), outside
+CI).
 
 ### Wiring on M
 
 `tclsh scripts/node_wiring.tcl build/extracted/resonator_merged.spice` gives
 M's capacitance by net from the extraction, less each unit's own share (3.65 fF
 to its bottom plate and 0.59 fF to the substrate, as Magic extracts one unit
-alone). On the extraction of commit 3621b12:
+alone). On the extraction of commit 3621b12, before the OTA resize and the
+recentre, and of commit 83348d1 (Cc at 36 units) in parentheses:
 
 | Net | mp | mn |
 |---|---|---|
-| vss | 24.2 fF | 34.2 fF |
-| vcm | 10.6 fF | 10.6 fF |
-| Ca's bottom plate, own side | 8.3 fF | 8.3 fF |
-| Cc's bottom plate, own side | 7.7 fF | 7.7 fF |
-| the other M | 1.7 fF | 1.7 fF |
-| every other net | 12.0 fF | 11.9 fF |
-| total | 64.5 fF | 74.4 fF |
+| vss | 24.2 (25.2) fF | 34.2 (35.2) fF |
+| vcm | 10.6 (10.6) fF | 10.6 (10.6) fF |
+| Ca's bottom plate, own side | 8.3 (8.3) fF | 8.3 (8.3) fF |
+| Cc's bottom plate, own side | 7.7 (7.4) fF | 7.7 (7.4) fF |
+| the other M | 1.7 (1.7) fF | 1.7 (1.7) fF |
+| every other net | 12.0 (12.0) fF | 11.9 (11.9) fF |
+| total | 64.5 (65.2) fF | 74.4 (75.1) fF |
 
 The draw of commit 866264f, with metal5 straps down every M column, gave 108.1
 and 117.5 fF (61.7 and 70.3 fF to vss), and the earlier draw, where M ran in the
