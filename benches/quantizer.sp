@@ -18,14 +18,14 @@ Quantizer thresholds at the loop's common modes
 * These are the lowest and highest o2 common modes at the strobes, on the rise
 * of phase 1, that the modulator bench printed (o2_cm_low_mv, o2_cm_high_mv)
 * at tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 125 C) in
-* nominal runs of commit fa1fddc, widened by about 1 mV. Any other supply and
+* nominal runs of commit 83348d1, widened by about 1 mV. Any other supply and
 * temperature takes the widest pair. The preamplifier's thresholds move by
 * about 2 mV per mV of common mode.
 .func cold() {vdd < 1.75 && temper < 0}
 .func hot() {vdd > 1.85 && temper > 100}
 .func typical() {abs(vdd - 1.8) < 0.01 && abs(temper - 27) < 1}
-.func cm_low() {0.8973 + 0.0019*typical() + 0.0066*hot()}
-.func cm_high() {0.9124 - 0.0039*typical() - 0.0067*cold()}
+.func cm_low() {0.8917 + 0.0048*typical() + 0.0108*hot()}
+.func cm_high() {0.9114 - 0.0040*typical() - 0.0062*cold()}
 
 * feed the supply
 vdd vdd 0 {vdd}
