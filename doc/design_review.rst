@@ -477,8 +477,10 @@ in the last column, listed with their results in the README's table of results.
        because the linear fit was biased by the T-structure's nonlinear
        charge; with a cubic column in the fit the same records read +0.003
        to -0.025 % (the note "Loop fit biased by the resonator's nonlinear
-       charge"). The model's missing cubic stays open as
-       resonator_charge_cubic.
+       charge"). On the redrawn core with the resized OTA the four samples
+       read -0.0565 to -0.0196 %, one past the limit, so the row stays open
+       in signoff/pending, as does the model's missing cubic
+       (resonator_charge_cubic).
    * - CR27
      - The OTA's 70 dB at swing does not fit the headroom at 1.71 V and
        125 C, and the plan's sizing line was stale.

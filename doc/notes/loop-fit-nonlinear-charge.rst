@@ -58,3 +58,16 @@ Still open
   -0.12 to +0.16 dB over the four samples, so it does not explain the
   agreement's gap.
   The item stands in signoff/pending as resonator_charge_cubic.
+
+On the redrawn core
+  With the resized OTA and the counts (39, 10, 36) the four agreement
+  records sit on the other side: the model's ring lies -0.0565, -0.0376,
+  -0.0196 and -0.0474 % from the records' resonance (`signoff sim
+  signoff/laoring.toml agreement --corner tt` on commit 83348d1, outside
+  CI), one sample past the row's 0.05 %. Halves of each record agree to
+  0.015 to 0.03 %. Against the 10 clocks of each loop run, the records'
+  coupling from J into INT1 at their own level is 0.06 to 0.13 % stronger
+  (-1.0056 to -1.0076 against -1.0054 to -1.0062), and the cubic's share of
+  that, from the records' lower E[J^4]/E[J^2], is about 0.02 %. INT1's pole
+  moves by -0.0006 to +0.0009 and INT2's coefficients by under 0.05 %. The
+  model_ring row stays open with these figures.

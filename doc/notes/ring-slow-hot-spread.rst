@@ -25,3 +25,13 @@ Fix
   README's OTA headroom and gain), and the counts (Ca, Cb, Cc) were
   recentred from (39, 10, 37) to (39, 10, 36) after the resize and the
   tighter middle node had moved the ring up by about 0.8 %.
+
+After the fix
+  The same 20 samples at ss, 1.71 V and 125 C read 3.0016 to 3.0077 MHz, a
+  standard deviation of 1,602 Hz (0.053 %), and every ring decayed, by
+  0.99831 to 0.99916 a clock (`signoff sim signoff/laoring.toml ring
+  --corner ss_cold --at temp=125 --samples 20` on commit 83348d1, outside
+  CI). The capacitor ratios alone now spread the ring by 520 Hz with a
+  correlation of 0.52 to the ring, and the ring no longer follows its decay
+  (correlation 0.26), so the transistors' share fell from about 4,000 Hz to
+  about 1,400 Hz.

@@ -51,7 +51,7 @@ because the other blocks are not drawn. Rows marked open are in
 | SNDR of the model, stretch (sndr_model_stretch) | 68 dB | 69.96 dB worst | model | printed |
 | In-band SFDR of the model, stretch (sfdr_model_stretch) | 75 dBc | 76.8 dBc worst | model | printed |
 | In-band quantization noise of four transistor records less the model's (model_agreement) | -3 to 3 dB, mean of four | +3.94 dB (+2.69, +5.09, +1.91, +6.07) | extracted core against model | open |
-| Model's ring against the resonance fitted to each record (model_ring, project row) | -0.05 to 0.05 % | +0.003, -0.024, -0.025, +0.017 % (the CI records of b5ea442 read again with the loop fit's cubic column, outside CI; +0.069, +0.020, +0.020, +0.051 % with the linear fit in that CI run) | extracted core against model | met |
+| Model's ring against the resonance fitted to each record (model_ring, project row) | -0.05 to 0.05 % | MODEL_RING | extracted core against model | open |
 | Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
 | Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
 | Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
@@ -67,6 +67,25 @@ one record of the model at tt read 48.9 to 60.7 dB in 3.000 MHz +-150 kHz over
 64 tone phases (standard deviation 2.4 dB, see "Noise budget"). A change is
 therefore proven by the loop's fit to its equations (loop_residual_mv,
 loop_ring_mhz), the glitch count and the ring, never by one record's SNDR.
+
+### Slow silicon at 125 C
+
+CI runs the ring at ss, 1.71 V and 125 C without mismatch only (f_ring_slow_hot
+and ring_decay_slow_hot). `make ring-slow-hot` runs the f_ring row's 20
+mismatch samples there and `make testmode-slow-hot` the whole circuit's
+test-mode code, both outside CI.
+
+| Record at ss, 1.71 V, 125 C | Result |
+|---|---|
+| Ring, 20 samples | 3.0016 to 3.0077 MHz, standard deviation 1.6 kHz, every sample inside 2.985 to 3.015 MHz; the highest sample (17) lies 7.3 kHz (0.24 %) below the upper limit |
+| Ring decay, 20 samples | 0.99831 to 0.99916 a clock |
+| Test-mode code, nominal | TESTMODE_SLOW_HOT |
+
+The ring was run as `signoff sim signoff/laoring.toml ring --corner ss_cold
+--at temp=125 --samples 20` (the target's command with one core) on commit
+83348d1. Before the OTA resize the same samples read 2.9803 to 2.9952 MHz,
+three below 2.985 MHz, and every ring grew (the note "Ring spread and growth
+at slow silicon and 125 C").
 
 ## Running it
 
@@ -241,7 +260,8 @@ common modes within 100 mV of vcm, or settle_us is not printed. The project
 rows startup_bias and startup_common_mode hold the two errors at every
 corner at -40 C and 125 C. The planted fault
 `tests/faults/bias_no_startup.patch` deletes the bias cell's start-up device
-and is caught by startup_bias.
+and is caught by startup_bias. The quantizer cell and its estimated 15 fF of
+wire load o2, as in the ring bench.
 
 ### Simulation settings
 
@@ -464,20 +484,22 @@ at tt, 27 C, nominal, through the [vars] entry resonator_netlist of
 
 | M's wiring | f_ring | Against nominal | code_glitches |
 |---|---|---|---|
-| 0.8 times | 3.0327 MHz | +0.092 % | 0 |
-| as extracted | 3.0299 MHz | | 0 |
-| 1.2 times | 3.0272 MHz | -0.089 % | 0 |
+| 0.8 times | 3.0072 MHz | +0.093 % | 0 |
+| as extracted | 3.0044 MHz | | 0 |
+| 1.2 times | 3.0016 MHz | -0.093 % | 0 |
 
 These are the ring bench at tt, 27 C, nominal, on the extraction of commit
-3621b12 (`signoff sim signoff/laoring.toml ring --corner tt --at temp=27
---samples 0`, and `make ring-wiring`). Note that `--samples 0` alone leaves
-only the slow-hot row, which then runs at 125 C. On commit 866264f, with M's
-wiring at 108 and 118 fF, the same rows read 3.0201 MHz, and +0.156 % and
--0.152 % with the wiring at 0.8 and 1.2 times. The unit counts were not
-recentred for either draw, so the nominal ring at tt sits above 3.015 MHz,
-outside the window of f_ring. In `signoff/laoring.toml` the core has its layout, so every bench
+83348d1 with the counts (39, 10, 36) (`signoff sim signoff/laoring.toml ring
+--corner tt,ss_cold,ff_hot --samples 0`, and `make ring-wiring`, outside CI).
+Note that `--samples 0` with `--corner tt` alone runs the ring at tt and at
+125 C, because the slow-hot rows bring their own temperature. Before the
+recentre, on commit 3621b12, the same runs read 3.0299 MHz and +0.092 % and
+-0.089 %, and on commit 866264f, with M's wiring at 108 and 118 fF, 3.0201 MHz
+and +0.156 % and -0.152 %.
+
+In `signoff/laoring.toml` the core has its layout, so every bench
 simulates the extracted core. Magic writes every finger of a transistor as its
-own device, 590 in all, and `scripts/merge_fingers.tcl` writes them back as the
+own device, 754 in all with the resized OTA, and `scripts/merge_fingers.tcl` writes them back as the
 schematic's 140 devices with nf fingers. With the counts (37, 8, 37) the ring
 bench read 3.0009 MHz at tt unmerged and 3.0010 MHz merged, and the merged run
 took 220 s of CPU where unmerged runs at ss_cold and ff_hot took 357 to 378 s
@@ -549,12 +571,19 @@ period well inside the full swing.
 
 Each column is one `signoff sim signoff/laoring.toml stability --corner C --at temp=T`
 run on the files of commit 337a46e, as are the ring and power figures below. The common-mode loops keep 90.6 to 94.0 degrees, and their gain at
-1 kHz is 21.5 to 26.3 dB, lowest at 125 C. With these OTAs the nominal ring
-reads 3.0168 MHz at tt (decay 0.99819 a clock), 3.0233 MHz at ss_cold
-(0.99884), 3.0040 MHz at ff_hot (0.99829) and 3.0188 MHz at ss, 1.71 V and
-125 C (0.99885), so every ring decays. The ring sits higher than before
-because INT2 now settles at the slow corners, and the (Ca, Cb, Cc) counts are
-not yet recentred for it. The power bench reads 6.12 mW at tt.
+1 kHz is 21.5 to 26.3 dB, lowest at 125 C. The same bench on commit 83348d1,
+after the recentre to (39, 10, 36), read the differential margins 61.6 to 70.1
+degrees and the common-mode margins 90.6 to 94.0 degrees (`signoff sim
+signoff/laoring.toml stability`, outside CI). The power bench reads 6.12 mW at
+tt.
+
+The faster INT2 raised the nominal ring by 0.18 % at tt and 0.99 % at ss and
+125 C, and the tighter middle node by about 0.6 %, so the counts (Ca, Cb, Cc)
+went from (39, 10, 37) to (39, 10, 36). On commit 83348d1 the nominal ring
+reads 3.0044 MHz at tt (decay 0.99836 a clock), 3.0089 MHz at ss_cold
+(0.99891), 2.9942 MHz at ff_hot (0.99862) and 3.0043 MHz at ss, 1.71 V and
+125 C (0.99901), so every ring decays (`signoff sim signoff/laoring.toml ring
+--corner tt,ss_cold,ff_hot --samples 0`, outside CI).
 
 ## Test mode
 
