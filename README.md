@@ -79,11 +79,11 @@ test-mode code, both outside CI.
 |---|---|
 | Ring, 20 samples | 3.0016 to 3.0077 MHz, standard deviation 1.6 kHz, every sample inside 2.985 to 3.015 MHz; the highest sample (17) lies 7.3 kHz (0.24 %) below the upper limit |
 | Ring decay, 20 samples | 0.99831 to 0.99916 a clock |
-| Test-mode code, nominal | TESTMODE_SLOW_HOT |
+| Test-mode code, nominal | code 1, 3.00375 MHz, against 3.0054 MHz from the ring acquired over the same clocks (code_error -0.45), no glitch |
 
 The ring was run as `signoff sim signoff/laoring.toml ring --corner ss_cold
 --at temp=125 --samples 20` (the target's command with one core) on commit
-83348d1. Before the OTA resize the same samples read 2.9803 to 2.9952 MHz,
+83348d1, and the code by `make testmode-slow-hot` on commit 5e2b1f8. Before the OTA resize the same samples read 2.9803 to 2.9952 MHz,
 three below 2.985 MHz, and every ring grew (the note "Ring spread and growth
 at slow silicon and 125 C").
 
@@ -310,7 +310,7 @@ parameter that it used.
 | c_t (CT/Cf1) | the whole circuit in test mode, kicked once, 10 strobes of J | the ring frequency; CT/Cf1 is stepped until the model rings there, because M's wiring and the strays across the small capacitors all add to CT |
 | tau1_ns, tau2_ns, slew1_v_per_ns, slew2_v_per_ns, t1_ns, t2_ns | the same run | each integrator's output in its integrating phases: the median time constant from three points of the exponential tail, the steepest slope and the phase's width |
 | dac_p1..8, dac_n1..8 | the same run | each DAC unit's capacitance as drawn at the seed, over the mean C1 unit of its side |
-| a_in, b_2, beta1, beta2 | the cells' unit counts | C1/Cf1, C2/Cf2 and each integrating phase's feedback factor without the OTA's input capacitance |
+| a_in, b_2, beta1, beta2 | the cells' unit counts, and for beta1 the strays of Cc's bottom plates in the extraction | C1/Cf1, C2/Cf2 and each integrating phase's feedback factor without the OTA's input capacitance; beta1 counts Cc's bottom plates, which join vg1 in phase 1 (cc_plate_units, about 4.0 units a side) |
 | gain1, gain2 | the OTA and CMFB fixture of the loop-gain bench, AC at a 0.35 V output swing | the schematic OTA's gain, for both integrators, because the extracted core holds no ota subcircuit |
 | h3 | the sampler against an ideal integrator, 24 clocks of the -3 dBFS tone | the cube's weight in a fit of each clock's charge to the tone |
 | noise_ota1_v, noise_ota2_v | .noise of the same OTA fixture at 3 MHz | the input-referred density over a single pole's noise bandwidth 1/(4 tau), divided by beta |
