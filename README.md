@@ -109,6 +109,10 @@ signoff sim signoff/laoring.toml model --corner tt --samples 0
 `make budget PARAMS=F QUANTIZER=G MIM=5.96` runs the model's noise budget on
 the parameters that a model bench run wrote (its record/model.params) and the
 thresholds that a quantizer bench run printed (its run.log).
+`make ring-slow-hot` and `make testmode-slow-hot` run the 20-sample ring and
+the test-mode code at ss, 1.71 V and 125 C, and `make ring-wiring
+WIRING_OUT=DIR` runs the ring with M's wiring at 0.8 and 1.2 times, all
+outside CI (see "Slow silicon at 125 C" and "Drawn core").
 
 Run the tests:
 
