@@ -187,10 +187,13 @@ while cm < 2
 
     * read the window's decisions and levels
     * Levels are taken from the applied input and rounded to the 5 mV grid.
+    * Decisions are read before the clock falls, where the hold capacitors
+    * stop following them. A latch left metastable at tt, sample 33, resolved
+    * at the clock's fall, which a later read took as the other decision.
     let n = 0
     while n < width
       let clock = start + n
-      let sample = (time ge first + (clock + 0.4)*period)*(time le first + (clock + 0.55)*period)
+      let sample = (time ge first + (clock + 0.35)*period)*(time le first + (clock + 0.47)*period)
       let decisions[n] = vecmax((v(q$&k) gt half)*sample) gt 0
       let applied = mean(difference*sample)/mean(sample) - ideal
       let offsets[n] = grid*floor(applied/grid + 0.5)
