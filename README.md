@@ -24,7 +24,7 @@ and Verilator.
 ## Results
 
 The figures below come from `signoff run signoff/laoring.toml` in a run of
-`.ci/run` on a clean clone of commit b5ea442 on 8 cores, with an empty HOME,
+`.ci/run` on a clean clone of commit 4b63346 on 8 cores, with an empty HOME,
 except where a row names another run. Every bench simulates the drawn
 resonator core from its extraction (capacitance only) and the other blocks
 from their schematics. signoff marks these rows "met on the schematic"
@@ -33,34 +33,42 @@ because the other blocks are not drawn. Rows marked open are in
 
 | Row | Limit | Measured | Kind | Status |
 |---|---|---|---|---|
-| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 53.8 dB | extracted core | met |
-| SNDR, every corner (sndr_tran) | >= 44 dB | 53.8 (tt), 55.1 (ss_cold), 51.8 (ff_hot) dB | extracted core | met |
-| Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner and the agreement's four records included | extracted core | met |
-| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0076 to 3.0131 (tt), 2.9882 to 3.0126 (ss_cold), 3.0002 to 3.0046 (ff_hot) MHz | extracted core | met |
-| Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 2.9893 MHz | extracted core | met |
-| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.0875 to 0.1625 (tt), 0.0625 to 0.1375 (ss_cold), 0.1375 to 0.1875 (ff_hot) LSB, read to 5 mV | schematic | met |
-| Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 71.4 to 78.7, INT2 73.2 to 78.5 deg | extracted core | met |
-| Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 86.4 to 90.8 deg | extracted core | met |
-| Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 73.5 to 78.6 deg | extracted core | met |
-| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 1.02 to 2.15 us, bias within 1.26 %, common modes within 4.1 mV | extracted core | met |
-| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.01125 (tt, code 3), 2.99625 (ss_cold, code -1), 3.00375 (ff_hot, code 1) MHz | extracted core | met |
-| Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | -0.22 (tt), 0.01 (ss_cold), 0.23 (ff_hot) | extracted core | met |
-| Power, tt (power) | <= 7 mW | 4.38 mW | extracted core | met |
-| SNDR, 3.000 MHz +- 25 kHz, -3 dBFS, 20 mismatch seeds a corner (sndr_model) | >= 64 dB | 69.96 to 72.17 (tt), 71.46 to 73.73 (ss_cold), 69.97 to 72.89 (ff_hot) dB | model | met |
-| SNDR of the model at tt, nominal (sndr_model_typical, project row) | >= 64 dB | 72.24 dB | model | met |
-| SNDR of the model, stretch (sndr_model_stretch) | 68 dB | 69.96 dB worst | model | printed |
-| In-band SFDR of the model, stretch (sfdr_model_stretch) | 75 dBc | 76.8 dBc worst | model | printed |
-| In-band quantization noise of four transistor records less the model's (model_agreement) | -3 to 3 dB, mean of four | +3.94 dB (+2.69, +5.09, +1.91, +6.07) | extracted core against model | open |
-| Model's ring against the resonance fitted to each record (model_ring, project row) | -0.05 to 0.05 % | MODEL_RING | extracted core against model | open |
+| SNDR, 3.000 MHz +- 150 kHz, -3 dBFS, tt (sndr_tran_tt) | >= 46 dB | 50.7 dB | extracted core | met |
+| SNDR, every corner (sndr_tran) | >= 44 dB | 50.7 (tt), 52.0 (ss_cold), 54.4 (ff_hot) dB | extracted core | met |
+| Quantizer code changes while phase 2 is high, every corner (code_glitches, code_glitches_testmode, code_glitches_power, code_glitches_ring, project rows) | 0 | 0 in every run, the ring's 20 samples a corner included | extracted core | met |
+| Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0015 to 3.0065 (tt), 3.0051 to 3.0119 (ss_cold), 2.9924 to 2.9979 (ff_hot) MHz | extracted core | met |
+| Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 3.0043 MHz | extracted core | met |
+| Ring decay a clock, nominal (ring_decay, ring_decay_slow_hot, project rows) | <= 0.9999 | 0.99836 (tt), 0.99891 (ss_cold), 0.99862 (ff_hot), 0.99901 (ss, 125 C) | extracted core | met |
+| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | QUANTIZER_FIX | schematic | QUANTIZER_STATUS |
+| Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 61.6 to 70.1, INT2 63.2 to 69.9 deg | extracted core | met |
+| Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 90.6 to 94.0 deg, 21.5 to 26.3 dB at 1 kHz | extracted core | met |
+| Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 63.6 deg worst | extracted core | met |
+| Start-up, -40 C and 125 C (startup, startup_bias, startup_common_mode) | <= 20 us, 20 %, 100 mV | 0.72 to 1.78 us, bias within 6.4 %, common modes within 4.0 mV | extracted core | met |
+| Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.00375 (tt, code 1), 3.01125 (ss_cold, code 3), 2.99625 (ff_hot, code -1) MHz | extracted core | met |
+| Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | -0.34 (tt), 0.67 (ss_cold), 0.26 (ff_hot) | extracted core | met |
+| Power, tt (power) | <= 7 mW | 6.13 mW | extracted core | met |
+| SNDR, 3.000 MHz +- 25 kHz, -3 dBFS, 20 mismatch seeds a corner (sndr_model) | >= 64 dB | 70.18 to 73.71 dB over the 60 runs | model | met |
+| SNDR of the model at tt, nominal (sndr_model_typical, project row) | >= 64 dB | 72.79 dB | model | met |
+| SNDR of the model, stretch (sndr_model_stretch) | 68 dB | 70.18 dB worst | model | printed |
+| In-band SFDR of the model, stretch (sfdr_model_stretch) | 75 dBc | 77.6 dBc worst | model | printed |
+| In-band quantization noise of four transistor records less the model's (model_agreement) | -3 to 3 dB, mean of four | +4.07 dB (+2.74, +2.95, +4.30, +6.28) | extracted core against model | open |
+| Model's ring against the resonance fitted to each record (model_ring, project row) | -0.05 to 0.05 % | -0.0565, -0.0376, -0.0196, -0.0474 % | extracted core against model | open |
 | Logic bench on synthetic rings (logic_bench) | 0 mismatches | 0 | logic | met |
-| Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0047 (tt), 0.042 (ss_cold), 0.0021 (ff_hot) ns | schematic | met |
-| Slowest switch path, time constants a phase (project row) | >= 8 | 35.4 (tt), 27.9 (ss_cold), 41.6 (ff_hot) | schematic | met |
+| Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0021 to 0.042 ns | schematic | met |
+| Slowest switch path, time constants a phase (project row) | >= 8 | 27.9 to 41.6 | schematic | met |
 | Logic reset test, logic flow | see the specification | not built | logic | open |
 
-That run ended with SIGNOFF OPEN for signoff/laoring.toml in 5,335 s, every
-failure on the pending list (the agreement, the model's ring, the logic's
-reset test and flow), with both planted faults caught, and SIGNOFF PASS for
-signoff/resonator.toml in 123 s. `.ci/run` passed in 5,519 s.
+That run failed. signoff/laoring.toml ended in SIGNOFF FAIL after 5,412 s,
+because one of the quantizer bench's 120 runs (tt, sample 33) gave no value:
+a latch left metastable resolved as the clock fell, and the bench read the
+decision later than its hold capacitor had captured it, so its own check
+found a step that did not follow the held decision. Every other failure was
+on the pending list, and both planted faults were caught. signoff/resonator.toml
+ended in SIGNOFF PASS in 167 s, and `.ci/run` exited with 1 after 5,625 s.
+The bench now reads each decision before the clock falls (commit d1872c1),
+and its rows were run again outside CI (QUANTIZER_RUN). CI was not run again
+on that commit. The CI run of commit b5ea442, before the OTA resize and the
+redrawn middle node, passed in 5,519 s.
 
 The sndr_tran figures come from single 512-clock records, which are chaotic:
 one record of the model at tt read 48.9 to 60.7 dB in 3.000 MHz +-150 kHz over
@@ -129,21 +137,21 @@ Each bench is a plain ngspice deck in `benches/`, run by signoff at every
 corner and sample that its rows ask for, except the loop-gain, model and
 agreement benches, which are Tcl commands (see below). The times are
 wall-clock seconds from the first to the last file of each run's folder in
-the CI run of commit b5ea442, with eight runs sharing the 8 cores. The
+the CI run of commit 4b63346, with eight runs sharing the 8 cores. The
 modulator's CPU time per clock is its own figure, cpu_s_per_clock.
 
 | Bench | Figures | Runs | Seconds a run | Minutes allowed |
 |---|---|---|---|---|
-| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, o2_cm_low_mv, o2_cm_high_mv, loop_residual_mv, loop_ring_mhz, loop_decay_per_clock, loop_dac_lag, cpu_s_per_clock (4.11 to 4.25) | 3 | 2,297 (2,330 at most) | 90 |
-| agreement | qnoise_delta_db, ring_delta_pct, record_sndr_db, record_noise_dbfs, model_noise_dbfs, model_sigma_db, loop_residual_mv, loop_ring_mhz, core_ring_mhz, model_ring_mhz, decided_thr_k_mv, code_glitches | 4 | 2,325 (2,389 at most) | 100 |
-| testmode | f_code_mhz, code, valid, f_ring_acquired_mhz, code_of_ring, code_error, code_glitches | 3 | 1,138 (1,167 at most) | 60 |
-| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 61 | 97 (122 at most) | 15 |
-| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 62 (88 at most) | 10 |
-| model | sndr_db, sfdr_dbc, signal_dbfs, noise_dbfs, every parameter, core and model ring and decay, block_s, model_s | 61 | 69 (84 at most) | 10 |
-| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | 47 (71 at most) | 5 |
-| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 215 (267 at most) | 15 |
-| power | power_mw, reference_power_mw, code_glitches | 1 | 342 | 20 |
-| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 10 (13 at most) | 5 |
+| modulator | sndr_db, noise_dbfs, signal_dbfs, tone_mhz, code_glitches, o2_cm_low_mv, o2_cm_high_mv, loop_residual_mv, loop_ring_mhz, loop_decay_per_clock, loop_dac_lag, cpu_s_per_clock (3.94 to 4.00) | 3 | 2,174 (2,196 at most) | 90 |
+| agreement | qnoise_delta_db, ring_delta_pct, record_sndr_db, record_noise_dbfs, model_noise_dbfs, model_sigma_db, loop_residual_mv, loop_ring_mhz, core_ring_mhz, model_ring_mhz, decided_thr_k_mv, code_glitches | 4 | 2,211 (2,269 at most) | 100 |
+| testmode | f_code_mhz, code, valid, f_ring_acquired_mhz, code_of_ring, code_error, code_glitches | 3 | 1,026 (1,061 at most) | 60 |
+| ring | f_ring_mhz, decay_per_clock, ring_peak_v, code_glitches | 64 | 88 (124 at most) | 15 |
+| quantizer | threshold_error_lsb, thr_k_{low,high}_{rising,falling}_mv, o2_cm_{low,high}_mv, outward_shift_{low,high}_mv, hysteresis_mv, offset_sigma_mv, decision_delay_ns, kickback_mv | 120 | 61 (83 at most) | 10 |
+| model | sndr_db, sfdr_dbc, signal_dbfs, noise_dbfs, every parameter, core and model ring and decay, block_s, model_s | 61 | 58 (70 at most) | 10 |
+| stability | pm_int{1,2}_{dm,cm}_deg and loop_gain_int{1,2}_{dm,cm}_1k_db, each also per phase setup, tau_int1_ns, tau_int2_ns, a0_db, a0_mid_db | 6 | 37 (49 at most) | 5 |
+| startup | settle_us, bias_error_pct, cm_error_mv, ib_ua, ib_op_ua, idd_ma | 6 | 375 (459 at most) | 15 |
+| power | power_mw, reference_power_mw, code_glitches | 1 | 294 | 20 |
+| switches | ron_*_ohm, sampler_tau_spread_ns, settle_tau_count | 3 | 8 (10 at most) | 5 |
 | logic | mismatches | 1 | under 1 | 5 |
 
 ### CI budget
@@ -156,27 +164,30 @@ With the seconds above it gives the following.
 
 | Bench, in run order | Runs | Seconds a run | Core-seconds | Ends at (s) |
 |---|---|---|---|---|
-| modulator | 3 | 2,297 | 6,891 | 2,297 |
-| agreement | 4 | 2,325 | 9,300 | 2,325 |
-| ring | 60 | 97 | 5,820 | 2,810 |
-| quantizer | 120 | 62 | 7,440 | 3,708 |
-| stability | 6 | 47 | 282 | 3,744 |
-| startup | 6 | 215 | 1,290 | 3,940 |
-| testmode | 3 | 1,138 | 3,414 | 5,050 |
-| power | 1 | 342 | 342 | 5,050 |
-| model | 60 | 69 | 4,140 | 5,050 |
-| logic, switches, slow-hot ring, typical model | 6 | 1 to 97 | 197 | 5,050 |
-| planted faults (start-up at six settings, DAC at tt) | 7 | 69 to 215 | 1,359 | 5,265 |
+| modulator | 3 | 2,174 | 6,522 | 2,174 |
+| agreement | 4 | 2,211 | 8,844 | 2,211 |
+| ring | 60 | 88 | 5,280 | 2,614 |
+| quantizer | 120 | 61 | 7,320 | 3,529 |
+| stability | 6 | 37 | 222 | 3,542 |
+| startup | 6 | 375 | 2,250 | 3,904 |
+| testmode | 3 | 1,026 | 3,078 | 4,916 |
+| power | 1 | 294 | 294 | 4,916 |
+| model | 60 | 58 | 3,480 | 4,916 |
+| logic, switches, slow-hot ring, decay rings, typical model | 9 | 1 to 88 | 435 | 4,916 |
+| planted faults (start-up at six settings, DAC at tt) | 7 | 58 to 375 | 2,308 | 5,291 |
 
-That is 40,475 core-seconds and 5,265 s, against 5,012 s for the rows and
-323 s for the faults (5,335 s) in the CI run itself. Before that run the same
-replay with seconds estimated from runs outside CI (model 120 s and agreement
-2,420 s a run) predicted 5,669 s. The whole `.ci/run` adds about 60 s of
-installing, building and testing and 123 s for signoff/resonator.toml, which gave 5,519 s.
+That is 40,033 core-seconds and 5,291 s, against 4,833 s for the rows and
+578 s for the faults (5,412 s) in the CI run of commit 4b63346. Before that run
+the same replay, with the modulator, agreement, test-mode and ring seconds
+taken from runs of commit 83348d1 outside CI and the rest from the CI run of
+b5ea442, predicted 5,175 s; the start-up record, now loaded by the quantizer,
+took 375 s a run against 215 s. The whole `.ci/run` adds about 50 s of
+installing, building and testing and 167 s for signoff/resonator.toml, which
+gave 5,625 s.
 
 The specification aims at 30 minutes for CI. That aim is not met and cannot
 be with its rows: the 545-clock transistor records of sndr_tran and
-model_agreement alone take about 38 minutes each in CI (4.1 to 4.3 s of CPU a
+model_agreement alone take about 37 minutes each in CI (3.9 to 4.0 s of CPU a
 clock), and seven of them start together on eight cores. The budget holds the
 run within 100 minutes. The room for the model and the agreement came from
 the ring bench's start from an initial condition (97 s a run against 156 s),
@@ -370,23 +381,28 @@ spread that sndr_tran_tt's single record carries against its 46 dB.
 
 | Corner, 20 samples each | sndr_model (dB) | sfdr_dbc (dBc) |
 |---|---|---|
-| tt | 69.96 to 72.17 | 76.8 to 87.6 |
-| ss_cold | 71.46 to 73.73 | 80.2 to 89.8 |
-| ff_hot | 69.97 to 72.89 | 78.5 to 88.8 |
+| tt | 70.97 to 72.84 | 78.0 to 88.4 |
+| ss_cold | 70.51 to 73.71 | 77.8 to 88.3 |
+| ff_hot | 70.18 to 72.95 | 77.6 to 88.6 |
 
-These come from the CI run of commit b5ea442. A model run took 69 s there (84
-s at most), and nominal runs on the shared machine outside CI (load 5 to 10)
-took 63 to 101 s of block runs and 7 to 11 s of model clocks with both FFTs.
-Of the block runs the whole-circuit loop run took about 60 s, the sampler 10
-to 14 s and the OTA fixture 1 to 2 s.
+These come from the CI run of commit 4b63346, with the resized OTA and the
+redrawn middle node. A model run took 58 s there (70 s at most). In the CI run
+of commit b5ea442, before them, the corners read 69.96 to 73.73 dB. Nominal
+runs on the shared machine outside CI (load 5 to 10) took 63 to 101 s of block
+runs and 7 to 11 s of model clocks with both FFTs on commit b5ea442. Of the
+block runs the whole-circuit loop run took about 60 s, the sampler 10 to 14 s
+and the OTA fixture 1 to 2 s.
 
-The model misses two things that the core shows. Its sampler term h3 is zero,
+The model misses three things that the core shows. Its sampler term h3 is zero,
 because the sampler's block run does not resolve it (signoff/pending,
 sampler_h3, and the note "Sampler third-order term not resolved by its block
-run"). Its ring decays at ss_cold (0.99924 a clock, nominal) where the core's
-grows (1.0019), because it keeps each integrator's settling error in its state
-as the core does at tt, and the mechanism of the growth at slow silicon is not
-modelled (the note "Model ring growing where the core's decayed").
+run"). Before the OTA resize its ring decayed at ss_cold (0.99924 a clock,
+nominal) where the core's grew (1.0019), because the mechanism of the growth
+at slow silicon was not modelled (the note "Model ring growing where the
+core's decayed"). With the resized OTA both decay, the core's ring by 0.99835
+at tt and the model's by 0.99898 (model bench, nominal, in the same CI run).
+It also takes the T-structure's charge as linear (signoff/pending,
+resonator_charge_cubic).
 
 ## Agreement with the transistors
 
@@ -413,7 +429,12 @@ resonance by up to -0.07 %, where the ring itself moved by only +0.020 and
 -0.023 % between 0.2 V and 0.79 V (the note "Loop fit biased by the
 resonator's nonlinear charge" gives the runs). The model still takes the
 charge as linear, which may cost sndr_model 2 to 9 dB (signoff/pending,
-resonator_charge_cubic).
+resonator_charge_cubic). On the records of the CI run of commit b5ea442 the
+cubic column brought model_ring within 0.025 % at all four samples, but on the
+redrawn core with the resized OTA (CI run of commit 4b63346) the records'
+resonance sits 0.020 to 0.057 % above the model's, one sample past the limit,
+so the row is open. The agreement itself read +4.07 dB there, against +3.94
+dB before the resize, and stays open too.
 
 The agreement's bias comes from what the model does not share with the
 record. The loop run that sets the model's ring and DAC units instantiates the
