@@ -228,14 +228,18 @@ a 1 from the comparator under test, so every threshold is read rising and
 falling to 5 mV. The run is 147 clocks, and alone at tt it took 45.8 to 48.9 s
 against 49.3 to 52.2 s for the former 20 mV staircase of 178 clocks. A
 threshold past 50 mV reads its own value up to about 95 mV and 105 mV beyond
-that, so no threshold past the row's limit reads as a pass.
+that, so no threshold past the row's limit reads as a pass. Each decision is
+read before the clock falls, where the hold capacitors that steer the search
+capture it, because a latch left metastable can resolve only at the clock's
+fall (the note "Quantizer bench reading a decision after its capture").
 
 The start-up bench records 4.5 us, a 1 us supply ramp and 42 clocks, and
 reads the final values over the last six clocks. It prints settle_us only if
 every band has been left before 4 us, which allows up to 3 us of settling
-against the slowest 2.15 us measured (ss_cold, -40 C). Its six runs gave the
-same figures as the 6 us record to 0.001 us and 0.25 mV, at 207 s of CPU a
-run against 282 s.
+against the slowest 1.78 us measured (ss_cold, -40 C, CI run of commit
+4b63346). Before the quantizer loaded o2, its six runs gave the same figures
+as the 6 us record to 0.001 us and 0.25 mV, at 207 s of CPU a run against
+282 s.
 
 The power bench runs at tt only, where its row is. Its glitch count at the
 other corners repeated the modulator record's.
