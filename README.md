@@ -39,7 +39,7 @@ because the other blocks are not drawn. Rows marked open are in
 | Ring frequency, 20 mismatch runs a corner (f_ring) | 2.985 to 3.015 MHz | 3.0015 to 3.0065 (tt), 3.0051 to 3.0119 (ss_cold), 2.9924 to 2.9979 (ff_hot) MHz | extracted core | met |
 | Ring frequency at ss and 125 C (f_ring_slow_hot, project row) | 2.985 to 3.015 MHz | 3.0043 MHz | extracted core | met |
 | Ring decay a clock, nominal (ring_decay, ring_decay_slow_hot, project rows) | <= 0.9999 | 0.99836 (tt), 0.99891 (ss_cold), 0.99862 (ff_hot), 0.99901 (ss, 125 C) | extracted core | met |
-| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | QUANTIZER_FIX | schematic | QUANTIZER_STATUS |
+| Quantizer thresholds at the loop's o2 common modes, 40 mismatch runs a corner (threshold_error) | <= 0.25 LSB | 0.0875 to 0.1375 (tt), 0.0875 to 0.1375 (ss_cold), 0.1125 to 0.1875 (ff_hot) LSB, read to 5 mV; in CI one tt run gave no value, and the repeat outside CI on commit d1872c1 gave every value | schematic | met outside CI |
 | Differential phase margins, both phase setups, -40 C and 125 C (pm_int1_dm, pm_int2_dm) | >= 60 deg | INT1 61.6 to 70.1, INT2 63.2 to 69.9 deg | extracted core | met |
 | Common-mode phase margins (pm_int1_cm, pm_int2_cm) | >= 60 deg, with more than 20 dB of loop gain at 1 kHz | 90.6 to 94.0 deg, 21.5 to 26.3 dB at 1 kHz | extracted core | met |
 | Second integrator's margin on the drawn core alone (pm_int2_dm_core, signoff/resonator.toml) | >= 60 deg | 63.6 deg worst | extracted core | met |
@@ -66,7 +66,9 @@ found a step that did not follow the held decision. Every other failure was
 on the pending list, and both planted faults were caught. signoff/resonator.toml
 ended in SIGNOFF PASS in 167 s, and `.ci/run` exited with 1 after 5,625 s.
 The bench now reads each decision before the clock falls (commit d1872c1),
-and its rows were run again outside CI (QUANTIZER_RUN). CI was not run again
+and its rows were run again outside CI (`signoff sim signoff/laoring.toml
+quantizer` on commit d1872c1): all 120 runs gave a value, 0.0875 to 0.1875 LSB,
+with no stray step. CI was not run again
 on that commit. The CI run of commit b5ea442, before the OTA resize and the
 redrawn middle node, passed in 5,519 s.
 
