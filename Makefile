@@ -51,7 +51,7 @@ build/layout/resonator.gds: layout/resonator.tcl cells/resonator.spice cells/ota
 # Extract the drawn core and merge its transistor fingers for the benches
 extraction: build/extracted/resonator_merged.spice
 
-build/extracted/resonator_merged.spice: build/layout/resonator.gds scripts/merge_fingers.tcl
+build/extracted/resonator_merged.spice: build/layout/resonator.gds scripts/merge_fingers.tcl scripts/netlist.tcl
 	signoff extract signoff/resonator.toml resonator
 	tclsh scripts/merge_fingers.tcl build/extracted/resonator.spice $@
 
@@ -61,7 +61,7 @@ build/extracted/resonator_merged.spice: build/layout/resonator.gds scripts/merge
 # judges the rows at this one corner too, so a row's miss does not stop it.
 WIRING_OUT := build/ring_wiring
 
-ring-wiring: build/extracted/resonator_merged.spice scripts/node_wiring.tcl
+ring-wiring: build/extracted/resonator_merged.spice scripts/node_wiring.tcl scripts/netlist.tcl
 	mkdir -p $(WIRING_OUT)
 	tclsh scripts/node_wiring.tcl build/extracted/resonator_merged.spice
 	@status=0; pids=""; \

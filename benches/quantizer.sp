@@ -188,8 +188,8 @@ while cm < 2
     * read the window's decisions and levels
     * Levels are taken from the applied input and rounded to the 5 mV grid.
     * Decisions are read before the clock falls, where the hold capacitors
-    * stop following them. A latch left metastable at tt, sample 33, resolved
-    * at the clock's fall, which a later read took as the other decision.
+    * stop following them, because a metastable latch can resolve only at
+    * the fall and a later read would take the other decision.
     let n = 0
     while n < width
       let clock = start + n

@@ -44,13 +44,16 @@ proc ::blocks::printed {text name} {
     return $value
 }
 
-# Sum a net's strays in a subcircuit
-# Adds every capacitor on the net whose other node is not in skip.
-proc ::blocks::stray {netlist circuit net skip} {
+# Read the element lines of a subcircuit
+# Returns each line inside the subcircuit as a list of lower-case words.
+proc ::blocks::subckt_lines {netlist circuit} {
+    if {![file readable $netlist]} {
+        fail "no netlist $netlist"
+    }
     set channel [open $netlist r]
     set text [string tolower [read $channel]]
     close $channel
-    set total 0.0
+    set lines {}
     set inside 0
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} $line]
@@ -62,17 +65,29 @@ proc ::blocks::stray {netlist circuit net skip} {
                 set inside 0
             }
             default {
-                if {!$inside || ![string match c* [lindex $words 0]] || [llength $words] != 4} {
-                    continue
-                }
-                lassign [lrange $words 1 3] first second value
-                if {$first eq $net && $second ni $skip || $second eq $net && $first ni $skip} {
-                    if {![string is double -strict $value]} {
-                        fail "the stray [lindex $words 0] of $net has the value '$value'"
-                    }
-                    set total [expr {$total + $value}]
+                if {$inside} {
+                    lappend lines $words
                 }
             }
+        }
+    }
+    return $lines
+}
+
+# Sum a net's strays in a subcircuit
+# Adds every capacitor on the net whose other node is not in skip.
+proc ::blocks::stray {netlist circuit net skip} {
+    set total 0.0
+    foreach words [subckt_lines $netlist $circuit] {
+        if {![string match c* [lindex $words 0]] || [llength $words] != 4} {
+            continue
+        }
+        lassign [lrange $words 1 3] first second value
+        if {$first eq $net && $second ni $skip || $second eq $net && $first ni $skip} {
+            if {![string is double -strict $value]} {
+                fail "the stray [lindex $words 0] of $net has the value '$value'"
+            }
+            set total [expr {$total + $value}]
         }
     }
     return $total
@@ -81,28 +96,10 @@ proc ::blocks::stray {netlist circuit net skip} {
 # Find the MIM units of a subcircuit
 # Returns a dict from each instance name to its two nodes.
 proc ::blocks::mim_units {netlist circuit} {
-    if {![file readable $netlist]} {
-        fail "no netlist $netlist"
-    }
-    set channel [open $netlist r]
-    set text [string tolower [read $channel]]
-    close $channel
     set units {}
-    set inside 0
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            .subckt {
-                set inside [expr {[lindex $words 1] eq $circuit}]
-            }
-            .ends {
-                set inside 0
-            }
-            default {
-                if {$inside && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
-                    dict set units [lindex $words 0] [lrange $words 1 2]
-                }
-            }
+    foreach words [subckt_lines $netlist $circuit] {
+        if {[lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+            dict set units [lindex $words 0] [lrange $words 1 2]
         }
     }
     if {[dict size $units] == 0} {

@@ -7,16 +7,8 @@ if {[llength $argv] != 2} {
 lassign $argv extracted merged
 
 # Read the netlist, joining continuation lines
-set channel [open $extracted r]
-set lines {}
-foreach line [split [read $channel] "\n"] {
-    if {[string match "+*" $line] && [llength $lines] > 0} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-        lappend lines $line
-    }
-}
-close $channel
+source [file join [file dirname [info script]] netlist.tcl]
+set lines [read_netlist $extracted]
 
 # Group the fingers
 # Magic writes each finger as a device of its own. Fingers with the same gate,

@@ -14,16 +14,8 @@ set unit_plates 3.65e-15
 set unit_substrate 0.59e-15
 
 # Read the netlist, joining continuation lines
-set channel [open $extracted r]
-set lines {}
-foreach line [split [read $channel] "\n"] {
-    if {[string match "+*" $line] && [llength $lines] > 0} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-        lappend lines $line
-    }
-}
-close $channel
+source [file join [file dirname [info script]] netlist.tcl]
+set lines [read_netlist $extracted]
 
 # Sum each node's capacitance by net and count its units
 array set total {}
