@@ -115,8 +115,10 @@ in the last column, listed with their results in the README's table of results.
      - The sampler's input switch is sized so that its time constant changes
        by at most 0.05 ns over a -3 dBFS swing at every corner. The model is
        to take the sampler's third-order error from a block run.
-     - ``switches`` bench, project row sampler_tau_spread. The model term is
-       not built yet.
+     - Open. The ``switches`` bench's time constant leaves out the input
+       switch's own charge through the 1.5 kOhm feed, so sampler_tau_spread
+       does not bound this distortion. signoff/pending lists sndr_model and
+       sampler_h3.
    * - S2
      - A conversion that has not finished, or a ring that never started,
        leaves the code at 0, which reads as exactly 3.000 MHz.

@@ -47,8 +47,8 @@ because the other blocks are not drawn. Rows marked open are in
 | Test-mode code, whole circuit with logic (test_code) | 2.97 to 3.03 MHz | 3.00375 (tt, code 1), 3.01125 (ss_cold, code 3), 2.99625 (ff_hot, code -1) MHz | extracted core | met |
 | Test-mode code against the ring fitted from J (code_error, project row) | -1 to 1 | -0.34 (tt), 0.67 (ss_cold), 0.26 (ff_hot) | extracted core | met |
 | Power, tt (power) | <= 7 mW | 6.13 mW | extracted core | met |
-| SNDR, 3.000 MHz +- 25 kHz, -3 dBFS, 20 mismatch seeds a corner (sndr_model) | >= 64 dB | 70.18 to 73.71 dB over the 60 runs | model | met |
-| SNDR of the model at tt, nominal (sndr_model_typical, project row) | >= 64 dB | 72.79 dB | model | met |
+| SNDR, 3.000 MHz +- 25 kHz, -3 dBFS, 20 mismatch seeds a corner (sndr_model) | >= 64 dB | 70.18 to 73.71 dB over the 60 runs, on a model without two known terms (see below) | model | open |
+| SNDR of the model at tt, nominal (sndr_model_typical, project row) | >= 64 dB | 72.79 dB, on the same model | model | open |
 | SNDR of the model, stretch (sndr_model_stretch) | 68 dB | 70.18 dB worst | model | printed |
 | In-band SFDR of the model, stretch (sfdr_model_stretch) | 75 dBc | 77.6 dBc worst | model | printed |
 | In-band quantization noise of four transistor records less the model's (model_agreement) | -3 to 3 dB, mean of four | +4.07 dB (+2.74, +2.95, +4.30, +6.28) | extracted core against model | open |
@@ -57,6 +57,19 @@ because the other blocks are not drawn. Rows marked open are in
 | Sampler time-constant change over -3 dBFS (project row) | <= 0.05 ns | 0.0021 to 0.042 ns | schematic | met |
 | Slowest switch path, time constants a phase (project row) | >= 8 | 27.9 to 41.6 | schematic | met |
 | Logic reset test, logic flow | see the specification | not built | logic | open |
+
+The specification's row for SNDR in 3.000 MHz +-25 kHz is not met for tones
+within about 8 kHz of 3.000 MHz, because the sampler's third harmonic folds
+into the band there. A tone at fs/4 + d puts its third harmonic at fs/4 - 3d,
+and the loop does not shape it. The model bench's own tone lies 4.94 kHz above
+fs/4, so its harmonic falls 14.8 kHz below 3 MHz. signoff reads sndr_model and
+sndr_model_typical as met, but on a model that leaves out that harmonic and the
+T-structure's charge cubic. With the sampler's term as its block run fitted it,
+the model read 62.5 dB (tt, sample 15, the note "Sampler third-order term not
+resolved by its block run"), and with 0.0044 /V^2 of charge cubic it read
+62.4 dB (the note "Loop fit biased by the resonator's nonlinear charge"). The
+row stands open in `signoff/pending` under the key sndr_model, because
+signoff fails a pending row under which nothing fails.
 
 That run failed. signoff/laoring.toml ended in SIGNOFF FAIL after 5,412 s,
 because one of the quantizer bench's 120 runs (tt, sample 33) gave no value:
@@ -333,7 +346,7 @@ parameter that it used.
 | dac_p1..8, dac_n1..8 | the same run | each DAC unit's capacitance as drawn at the seed, over the mean C1 unit of its side |
 | a_in, b_2, beta1, beta2 | the cells' unit counts, and for beta1 the strays of Cc's bottom plates in the extraction | C1/Cf1, C2/Cf2 and each integrating phase's feedback factor without the OTA's input capacitance; beta1 counts Cc's bottom plates, which join vg1 in phase 1 (cc_plate_units, about 4.0 units a side) |
 | gain1, gain2 | the OTA and CMFB fixture of the loop-gain bench, AC at a 0.35 V output swing | the schematic OTA's gain, for both integrators, because the extracted core holds no ota subcircuit |
-| h3 | the sampler against an ideal integrator, 24 clocks of the -3 dBFS tone | the cube's weight in a fit of each clock's charge to the tone |
+| h3 | the sampler against an ideal integrator, 24 clocks of the -3 dBFS tone | the cube's weight in a fit of each clock's charge to the tone, printed as sampler_h3_fit, while the model takes h3 as zero |
 | noise_ota1_v, noise_ota2_v | .noise of the same OTA fixture at 3 MHz | the input-referred density over a single pole's noise bandwidth 1/(4 tau), divided by beta |
 | noise_in_v, noise_c2_v, noise_t_v | the capacitances of the loop run | kT/C of C1 and Cd sampled and transferred (8kT/C1 at the input), of C2 (4kT/C2 at I1) and of the T-structure (4kT/CT at J) |
 
@@ -385,30 +398,29 @@ spread that sndr_tran_tt's single record carries against its 46 dB.
 
 ### Model bench in numbers
 
+These figures come from a model without the sampler's third-order term and
+the T-structure's charge cubic, so they do not show the specification's row
+for SNDR in 3.000 MHz +-25 kHz met (see Results).
+
 | Corner, 20 samples each | sndr_model (dB) | sfdr_dbc (dBc) |
 |---|---|---|
 | tt | 70.97 to 72.84 | 78.0 to 88.4 |
 | ss_cold | 70.51 to 73.71 | 77.8 to 88.3 |
 | ff_hot | 70.18 to 72.95 | 77.6 to 88.6 |
 
-These come from the CI run of commit 4b63346, with the resized OTA and the
-redrawn middle node. A model run took 58 s there (70 s at most). In the CI run
-of commit b5ea442, before them, the corners read 69.96 to 73.73 dB. Nominal
+They come from the CI run of commit 4b63346, with the resized OTA and the
+redrawn middle node. A model run took 58 s there (70 s at most). In the CI
+run of commit b5ea442, before them, the corners read 69.96 to 73.73 dB. Nominal
 runs on the shared machine outside CI (load 5 to 10) took 63 to 101 s of block
 runs and 7 to 11 s of model clocks with both FFTs on commit b5ea442. Of the
 block runs the whole-circuit loop run took about 60 s, the sampler 10 to 14 s
 and the OTA fixture 1 to 2 s.
 
-The model misses three things that the core shows. Its sampler term h3 is zero,
-because the sampler's block run does not resolve it (signoff/pending,
-sampler_h3, and the note "Sampler third-order term not resolved by its block
-run"). Before the OTA resize its ring decayed at ss_cold (0.99924 a clock,
+Before the OTA resize the model's ring decayed at ss_cold (0.99924 a clock,
 nominal) where the core's grew (1.0019), because the mechanism of the growth
 at slow silicon was not modelled (the note "Model ring growing where the
 core's decayed"). With the resized OTA both decay, the core's ring by 0.99835
 at tt and the model's by 0.99898 (model bench, nominal, in the same CI run).
-It also takes the T-structure's charge as linear (signoff/pending,
-resonator_charge_cubic).
 
 ## Agreement with the transistors
 
@@ -433,14 +445,12 @@ T-structure's charge is not linear in J, and reads the resonance at the
 record's own level. Without it the fit moved INT1's pole above 1 and the
 resonance by up to -0.07 %, where the ring itself moved by only +0.020 and
 -0.023 % between 0.2 V and 0.79 V (the note "Loop fit biased by the
-resonator's nonlinear charge" gives the runs). The model still takes the
-charge as linear, which may cost sndr_model 2 to 9 dB (signoff/pending,
-resonator_charge_cubic). On the records of the CI run of commit b5ea442 the
-cubic column brought model_ring within 0.025 % at all four samples, but on the
-redrawn core with the resized OTA (CI run of commit 4b63346) the records'
-resonance sits 0.020 to 0.057 % above the model's, one sample past the limit,
-so the row is open. The agreement itself read +4.07 dB there, against +3.94
-dB before the resize, and stays open too.
+resonator's nonlinear charge" gives the runs). On the records of the CI run
+of commit b5ea442 the cubic column brought model_ring within 0.025 % at all
+four samples, but on the redrawn core with the resized OTA (CI run of commit
+4b63346) the records' resonance sits 0.020 to 0.057 % above the model's, one
+sample past the limit, so the row is open. The agreement itself read +4.07
+dB there, against +3.94 dB before the resize, and stays open too.
 
 The agreement's bias comes from what the model does not share with the
 record. The loop run that sets the model's ring and DAC units instantiates the
