@@ -24,7 +24,8 @@ Cause
   ``switches`` bench takes the sampler's time constant from the switches' DC
   on-resistance, the source and C1, and leaves that charge out. Its
   sampler_tau_spread (0.042 ns at most, against 0.05 ns) therefore does not
-  bound this distortion, and the design review's case S1 was closed on it.
+  bound this distortion, although the design review counted case S1 as
+  covered by it.
 
 Fix
   None yet. The README's results give both rows as open, and

@@ -68,8 +68,7 @@ T-structure's charge cubic. With the sampler's term as its block run fitted it,
 the model read 62.5 dB (tt, sample 15, the note "Sampler third-order term not
 resolved by its block run"), and with 0.0044 /V^2 of charge cubic it read
 62.4 dB (the note "Loop fit biased by the resonator's nonlinear charge"). The
-row stands open in `signoff/pending` under the key sndr_model, because
-signoff fails a pending row under which nothing fails.
+row stands open in `signoff/pending` as sndr_model.
 
 That run failed. signoff/laoring.toml ended in SIGNOFF FAIL after 5,412 s,
 because one of the quantizer bench's 120 runs (tt, sample 33) gave no value:
